@@ -1,0 +1,78 @@
+* ------------------------------------------------------------------------------
+* xi00_derivative.spice
+* Common-mode derivative stage and its dummy
+* ------------------------------------------------------------------------------
+.subckt xi00_derivative micp micn vref fs16k phi1 phi1b phi1e phi1eb phi2 phi2b
++ dout ddum vbp vcp vcn vdd vss
+
+* fs16k input buffer
+xfi1   fsb   fs16k vss vss sg13_lv_nmos w=0.5u l=0.5u
+xfi2   fsb   fs16k vdd vdd sg13_lv_pmos w=0.5u l=0.5u
+xfi3   fsbuf fsb   vss vss sg13_lv_nmos w=0.5u l=0.5u
+xfi4   fsbuf fsb   vdd vdd sg13_lv_pmos w=0.5u l=0.5u
+
+* ------------------------------------------------------------------------------
+* derivative side
+* ------------------------------------------------------------------------------
+
+* C1d: eight segments, each half on x+ and half on x-, so it sees xcm
+* Gd = C1d/C2d = 6.72 sets one DAC step to 0.2277 us with cu = 2.168 fF
+* segment 0 always on the inputs; 1 to 7 on vref at 2 kHz, where T is eight times longer
+xcd0p  sumd  micp  cap_cmim w=5.23u l=5.23u
+xcd0n  sumd  micn  cap_cmim w=5.23u l=5.23u
+xcdsp  sumd  segp  cap_cmim w=5.23u l=5.23u m=7
+xcdsn  sumd  segn  cap_cmim w=5.23u l=5.23u m=7
+
+* segment switches, static
+xsgp1  micp  fsbuf  segp  vss sg13_lv_nmos w=1u l=0.13u
+xsgp2  micp  fsb    segp  vdd sg13_lv_pmos w=2u l=0.13u
+xsgp3  vref  fsb    segp  vss sg13_lv_nmos w=1u l=0.13u
+xsgp4  vref  fsbuf  segp  vdd sg13_lv_pmos w=2u l=0.13u
+xsgn1  micn  fsbuf  segn  vss sg13_lv_nmos w=1u l=0.13u
+xsgn2  micn  fsb    segn  vdd sg13_lv_pmos w=2u l=0.13u
+xsgn3  vref  fsb    segn  vss sg13_lv_nmos w=1u l=0.13u
+xsgn4  vref  fsbuf  segn  vdd sg13_lv_pmos w=2u l=0.13u
+
+* C2d = 46 DAC units, so cu Gd/C1 keeps the unit's perimeter share
+xc2d   sumd  fbd   cap_cmim w=1.15u l=1.15u m=46
+
+xfbd1n fbd   phi1   vref  vss sg13_lv_nmos w=0.5u l=0.13u
+xfbd1p fbd   phi1b  vref  vdd sg13_lv_pmos w=1u   l=0.13u
+xfbd2n fbd   phi2   dout  vss sg13_lv_nmos w=0.5u l=0.13u
+xfbd2p fbd   phi2b  dout  vdd sg13_lv_pmos w=1u   l=0.13u
+
+xrsd1  dout  phi1e  midd  vss sg13_lv_nmos w=0.3u  l=0.13u
+xrsd2  midd  phi1e  sumd  vss sg13_lv_nmos w=0.15u l=1u
+xrsd3  midd  phi1eb vref  vss sg13_lv_nmos w=0.3u  l=0.13u
+
+xampd  sumd  dout  vbp vcp vcn vdd vss cascode_inverter
+
+* ------------------------------------------------------------------------------
+* dummy side: same capacitors and switches, inputs on vref
+* ------------------------------------------------------------------------------
+
+xcm0p  summ  vref  cap_cmim w=5.23u l=5.23u
+xcm0n  summ  vref  cap_cmim w=5.23u l=5.23u
+xcmsp  summ  vref  cap_cmim w=5.23u l=5.23u m=7
+xcmsn  summ  vref  cap_cmim w=5.23u l=5.23u m=7
+
+xc2m   summ  fbm   cap_cmim w=1.15u l=1.15u m=46
+
+xfbm1n fbm   phi1   vref  vss sg13_lv_nmos w=0.5u l=0.13u
+xfbm1p fbm   phi1b  vref  vdd sg13_lv_pmos w=1u   l=0.13u
+xfbm2n fbm   phi2   ddum  vss sg13_lv_nmos w=0.5u l=0.13u
+xfbm2p fbm   phi2b  ddum  vdd sg13_lv_pmos w=1u   l=0.13u
+
+xrsm1  ddum  phi1e  midm  vss sg13_lv_nmos w=0.3u  l=0.13u
+xrsm2  midm  phi1e  summ  vss sg13_lv_nmos w=0.15u l=1u
+xrsm3  midm  phi1eb vref  vss sg13_lv_nmos w=0.3u  l=0.13u
+
+xampm  summ  ddum  vbp vcp vcn vdd vss cascode_inverter
+
+* wire loads, outputs run the length of both DAC arrays
+xwsd   sumd  vss cparasitic c=4f
+xwsm   summ  vss cparasitic c=4f
+xwod   dout  vss cparasitic c=30f
+xwom   ddum  vss cparasitic c=30f
+
+.ends xi00_derivative
