@@ -79,9 +79,10 @@ echo "ddt_out_v = $&v(outd)"
 * open-loop gain at vref and 0.22 V either side
 dc vgin 0.05 0.6 0.0002
 let gain = -deriv(v(outo))
-meas dc a_mid find gain when v(outo)=$&vref
-let vlo = vref - 0.22
-let vhi = vref + 0.22
+let vr = v(vref)[0]
+meas dc a_mid find gain when v(outo)=$&vr
+let vlo = vr - 0.22
+let vhi = vr + 0.22
 meas dc a_lo find gain when v(outo)=$&vlo
 meas dc a_hi find gain when v(outo)=$&vhi
 let a0_db = db(a_mid)

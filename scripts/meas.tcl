@@ -8,7 +8,7 @@ package provide palvane_meas 1.0
 namespace eval meas {
     namespace export read_table at sine_fit band_rms loop_gain loop_gain_list \
         phase_margin worst largest smallest mean rms itd_error settle_pct \
-        average_power figure decisions_agree
+        average_power figure decisions_agree edges line_fit
 
     variable pi      3.14159265358979323846
     variable max_abs 1.7976931348623157e308
@@ -614,4 +614,63 @@ proc meas::decisions_agree {list_a list_b} {
         }
     }
     expr {100.0 * $equal / [llength $list_a]}
+}
+
+#-----------------------------------------------------------------------------
+# Threshold crossings
+#-----------------------------------------------------------------------------
+
+# Times where v crosses threshold in the given direction (rise or fall),
+# interpolated between samples.
+proc meas::edges {t_list v_list threshold direction} {
+    set t_list [Numbers edges t_list $t_list 2]
+    set v_list [Numbers edges v_list $v_list 2]
+    set threshold [Number edges threshold $threshold]
+    SameLength edges t_list $t_list v_list $v_list
+    Increasing edges t_list $t_list
+    if {$direction ni {rise fall}} {
+        Fail edges "direction must be rise or fall, got \"$direction\""
+    }
+
+    set result {}
+    set t0 [lindex $t_list 0]
+    set v0 [lindex $v_list 0]
+    foreach t1 [lrange $t_list 1 end] v1 [lrange $v_list 1 end] {
+        if {$direction eq "rise"} {
+            set crossed [expr {$v0 < $threshold && $v1 >= $threshold}]
+        } else {
+            set crossed [expr {$v0 > $threshold && $v1 <= $threshold}]
+        }
+        if {$crossed} {
+            lappend result [expr {$t0 + ($threshold - $v0) * ($t1 - $t0) / ($v1 - $v0)}]
+        }
+        set t0 $t1
+        set v0 $v1
+    }
+    return $result
+}
+
+#-----------------------------------------------------------------------------
+# Straight-line fit
+#-----------------------------------------------------------------------------
+
+# Least-squares y = slope * x + intercept; returns dict slope intercept.
+proc meas::line_fit {x_list y_list} {
+    set x_list [Numbers line_fit x_list $x_list 2]
+    set y_list [Numbers line_fit y_list $y_list 2]
+    SameLength line_fit x_list $x_list y_list $y_list
+    set count [llength $x_list]
+    set x_mean [expr {[tcl::mathop::+ {*}$x_list] / double($count)}]
+    set y_mean [expr {[tcl::mathop::+ {*}$y_list] / double($count)}]
+    set sxx 0.0
+    set sxy 0.0
+    foreach x $x_list y $y_list {
+        set sxx [expr {$sxx + ($x - $x_mean) ** 2}]
+        set sxy [expr {$sxy + ($x - $x_mean) * ($y - $y_mean)}]
+    }
+    if {$sxx == 0.0} {
+        Fail line_fit "every x is the same"
+    }
+    set slope [expr {$sxy / $sxx}]
+    dict create slope $slope intercept [expr {$y_mean - $slope * $x_mean}]
 }

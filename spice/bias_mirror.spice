@@ -36,4 +36,13 @@ xrcn  vdrop vss   vss   rhigh w=0.5u l=950u
 xmn3  vcp   ibias vss   vss sg13_lv_nmos w=0.5u  l=4u
 xmp3  vcp   vcp   vdd   vdd sg13_lv_pmos w=0.15u l=12u
 
+* bias line decoupling
+* The nMOS cascodes swing between triode in reset and saturation in phi2,
+* and their gate charge kicks vcn by about 35 fC an amplifier at each phase
+* edge. 5 pF keeps that under 30 mV; 1 pF holds the other lines.
+xcdib ibias vss cap_cmim w=25.8u l=25.8u
+xcdbp vbp   vdd cap_cmim w=25.8u l=25.8u
+xcdcp vcp   vdd cap_cmim w=25.8u l=25.8u
+xcdcn vcn   vss cap_cmim w=57.7u l=57.7u
+
 .ends bias_mirror

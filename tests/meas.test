@@ -671,4 +671,55 @@ test decisions_agree-4 {not a decision} -body {
 foreach path $scratch_files {
     file delete $path
 }
+
+#-----------------------------------------------------------------------------
+# edges
+#-----------------------------------------------------------------------------
+
+test edges-rise-1 {rising crossings of a triangle, interpolated} -body {
+    within [meas::edges {0 1 2 3 4} {0 1 0 1 0} 0.25 rise] {0.25 2.25} 1e-12
+} -result ok
+
+test edges-fall-1 {falling crossings are not rising ones} -body {
+    within [meas::edges {0 1 2 3 4} {0 1 0 1 0} 0.25 fall] {1.75 3.75} 1e-12
+} -result ok
+
+test edges-none-1 {no crossing gives an empty list} -body {
+    meas::edges {0 1 2} {0 0.1 0.2} 0.5 rise
+} -result {}
+
+test edges-error-1 {unknown direction} -body {
+    meas::edges {0 1} {0 1} 0.5 up
+} -returnCodes error -match glob -result *direction*
+
+test edges-error-2 {garbled value} -body {
+    meas::edges {0 1} {0 nan} 0.5 rise
+} -returnCodes error -match glob -result *
+
+test edges-error-3 {unequal lengths} -body {
+    meas::edges {0 1 2} {0 1} 0.5 rise
+} -returnCodes error -match glob -result *
+
+#-----------------------------------------------------------------------------
+# line_fit
+#-----------------------------------------------------------------------------
+
+test line-fit-1 {slope and intercept of an exact line with a negative slope} -body {
+    set fit [meas::line_fit {0 1 2 3} {5 3 1 -1}]
+    within [fields $fit {slope intercept}] {-2 5} 1e-12
+} -result ok
+
+test line-fit-2 {symmetric noise leaves the slope} -body {
+    set fit [meas::line_fit {-2 -1 0 1 2} {-19.9 -10.1 0.1 9.9 20.1}]
+    within [dict get $fit slope] 10.0 0.01
+} -result ok
+
+test line-fit-error-1 {one x value} -body {
+    meas::line_fit {1 1 1} {1 2 3}
+} -returnCodes error -match glob -result *same*
+
+test line-fit-error-2 {missing input} -body {
+    meas::line_fit {} {}
+} -returnCodes error -match glob -result *
+
 cleanupTests

@@ -1,0 +1,154 @@
+# ------------------------------------------------------------------------------
+# channel.tcl
+# Whole channel on transistors with the LMS logic under d_cosim
+# ------------------------------------------------------------------------------
+# 192 clocks at 16 kHz of a 1 kHz, 100 mV tone at a known ITD, from reset.
+# The tone phase keeps the middle of every amplify phase 11.25 degrees away
+# from a zero of ds/dt, so no decision is a tie. Per clock it prints both
+# decisions, the code and e; the figures come last.
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root scripts meas.tcl]
+source [file join $root scripts bench.tcl]
+
+set dir     $env(SIGNOFF_DIR)
+set vdd     $env(SIGNOFF_VDD)
+
+set tclk     62.5e-6
+set nclk     192
+set ftone    1e3
+set amp      0.1
+set tau_us   [expr {[info exists env(PALVANE_TAU_US)] ? $env(PALVANE_TAU_US) : 1.480}]
+set phase0   16.875
+set lsb_us   [expr {2 * 29.15 / 4096}]
+set last     64
+set options  [expr {[info exists env(PALVANE_SPICE_OPTIONS)] ? $env(PALVANE_SPICE_OPTIONS) : ""}]
+
+# ------------------------------------------------------------------------------
+# Deck
+# ------------------------------------------------------------------------------
+set vvp [file join $root build logic lms_update.vvp]
+set wrapper [file join $root benches lms_cosim.spice]
+foreach path [list $vvp $wrapper] {
+    if {![file exists $path]} {
+        error "channel: $path is missing (make cosim)"
+    }
+}
+set handle [open $wrapper]
+set cosim [string map [list {$ROOT} $root] [read $handle]]
+close $handle
+
+set half_tau_deg [expr {360.0 * $ftone * $tau_us * 1e-6 / 2}]
+set phase_p [expr {$phase0 + $half_tau_deg}]
+set phase_n [expr {$phase0 - $half_tau_deg}]
+set tstop [expr {($nclk + 0.75) * $tclk}]
+
+set nodes {v(xdut.outp) v(xdut.outn) v(xdut.dout) v(xdut.ddum) v(xdut.strobe) v(err_pos) v(ddt_pos)}
+for {set bit 0} {$bit < 12} {incr bit} {
+    lappend nodes v(itd$bit)
+}
+
+set deck "* Palvane channel
+.include $env(SIGNOFF_HEADER)
+.include $env(SIGNOFF_NETLIST)
+.include [file join $root spice palvane_analog.spice]
+$cosim
+.param vdd = $vdd
+.param fs_khz = 16
+.include [file join $root benches frame.spice]
+[expr {$options eq "" ? "" : ".options $options"}]
+
+vmp    mps   0 sin({vmid} $amp $ftone 0 0 $phase_p)
+vmn    mns   0 sin({vmid} $amp $ftone 0 0 $phase_n)
+rmp    mps   micp 1k
+rmn    mns   micn 1k
+
+vrst   rsts  0 pwl(0 0 [expr {$tclk / 4}] 0 [expr {$tclk / 4 + 10e-9}] $vdd)
+rrst   rsts  rst_n 100
+
+xdut   micp micn ibias clk fs16k sgn m0 m1 m2 m3 m4 m5 m6
++      err_pos ddt_pos lclk vdd 0 palvane_analog
+xlogic lclk rst_n err_pos ddt_pos
++      itd0 itd1 itd2 itd3 itd4 itd5 itd6 itd7 itd8 itd9 itd10 itd11
++      sgn m0 m1 m2 m3 m4 m5 m6 vdd 0 lms_cosim
+
+.control
+set wr_singlescale
+set wr_vecnames
+save [join $nodes { }]
+tran 1u $tstop
+wrdata [file join $dir channel.dat] [join $nodes { }]
+.endc
+.end
+"
+set started [clock milliseconds]
+bench::ngspice $dir channel $deck
+set seconds [expr {([clock milliseconds] - $started) / 1000.0}]
+
+# ------------------------------------------------------------------------------
+# Per-clock trace
+# ------------------------------------------------------------------------------
+set data [meas::read_table [file join $dir channel.dat]]
+set time [dict get $data time]
+set samples [bench::strobe_samples $data $vdd v(xdut.strobe) {v(xdut.outp) v(xdut.outn) v(xdut.ddum) v(xdut.dout)}]
+if {[llength $samples] != $nclk} {
+    error "channel: [llength $samples] strobes, expected $nclk"
+}
+
+proc level {name t} {
+    global data time vdd
+    lassign [meas::at $time [dict get $data $name] $t] v
+    expr {$v > $vdd / 2 ? 1 : 0}
+}
+
+proc code_at {t} {
+    set code 0
+    for {set bit 0} {$bit < 12} {incr bit} {
+        set code [expr {$code | ([level v(itd$bit) $t] << $bit)}]
+    }
+    expr {$code >= 2048 ? $code - 4096 : $code}
+}
+
+set codes {}
+set e_list {}
+set previous 0
+set logic_slips 0
+set clock 0
+foreach sample $samples {
+    incr clock
+    lassign $sample ts outp outn ddum dout
+    set e [expr {$outp - $outn}]
+    set d [expr {$ddum - $dout}]
+
+    # decisions and the updated code, read half a period later
+    set tread [expr {$ts + $tclk / 2}]
+    set err_pos [level v(err_pos) $tread]
+    set ddt_pos [level v(ddt_pos) $tread]
+    set code [code_at $tread]
+
+    set expected [expr {$previous + ($err_pos == $ddt_pos ? 1 : -1)}]
+    set expected [expr {min(2047, max(-2048, $expected))}]
+    if {$code != $expected} {
+        incr logic_slips
+    }
+    set previous $code
+
+    lappend codes $code
+    lappend e_list $e
+    puts [format "clock %3d  err_pos %d  ddt_pos %d  code %5d  e_mv %9.4f  d_mv %9.4f" \
+        $clock $err_pos $ddt_pos $code [expr {$e * 1e3}] [expr {$d * 1e3}]]
+}
+
+# ------------------------------------------------------------------------------
+# Figures
+# ------------------------------------------------------------------------------
+set error_us [meas::itd_error $codes $lsb_us $tau_us $last]
+set settled [lrange $e_list end-[expr {$last - 1}] end]
+set smallest [meas::smallest [lmap e $settled {expr {abs($e)}}]]
+
+meas::figure itd_err_us [expr {abs($error_us)}]
+meas::figure itd_bias_us $error_us
+meas::figure final_code [lindex $codes end]
+meas::figure smallest_e_mv [expr {$smallest * 1e3}]
+meas::figure logic_slips $logic_slips
+meas::figure run_s $seconds

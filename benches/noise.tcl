@@ -1,0 +1,163 @@
+# ------------------------------------------------------------------------------
+# noise.tcl
+# xi10 input-referred noise from .noise and sampled kT/C
+# ------------------------------------------------------------------------------
+# The estimate has two parts, both from .noise with the stage held still and
+# both sides in one circuit, so that noise common to them (bias, supply)
+# cancels as it does in e. Reset (phi1): the charge frozen on each summing
+# node when phi1e opens, referred to that side's input as
+# (Ctot v(sum) - C1 v(bot)) / C1, and differenced. Amplify (phi2): the
+# differential output noise at the strobe over the gradient gain of 10.
+# Correlated double sampling removes what lies below the clock rate, so both
+# are integrated from fs/2 up, and both are taken as white sampled noise.
+# vref is an ideal source here because it is common to both sides.
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root scripts meas.tcl]
+source [file join $root scripts bench.tcl]
+
+set dir     $env(SIGNOFF_DIR)
+set vdd     $env(SIGNOFF_VDD)
+set temp    $env(SIGNOFF_TEMP)
+set fs      16e3
+set band_lo 100.0
+set band_hi 1000.0
+set f_low   [expr {$fs / 2}]
+
+# ------------------------------------------------------------------------------
+# Capacitors on the p-side summing node, from the netlist
+# The capacitance that ngspice reports already includes m.
+# ------------------------------------------------------------------------------
+proc stage_capacitors {netlist} {
+    set text [read [set handle [open $netlist]]]
+    close $handle
+    set text [string map {"\n+" " "} $text]
+    if {![regexp {(?s)\.subckt xi10_stage .*?\.ends} $text body]} {
+        error "noise: no xi10_stage in $netlist"
+    }
+    set caps {}
+    foreach line [split $body \n] {
+        set words [regexp -all -inline {\S+} $line]
+        set kind [lindex $words 3]
+        if {$kind in {cap_cmim cparasitic} && "sump" in [lrange $words 1 2]} {
+            set other [lsearch -inline -not -exact [lrange $words 1 2] sump]
+            lappend caps [list [lindex $words 0] $other]
+        }
+    }
+    if {[llength $caps] == 0} {
+        error "noise: no capacitor on sump in xi10_stage"
+    }
+    return $caps
+}
+
+set caps [stage_capacitors $env(SIGNOFF_NETLIST)]
+
+# ------------------------------------------------------------------------------
+# Common bench around the held stage
+# ------------------------------------------------------------------------------
+proc frame {phase} {
+    global env vdd
+    if {$phase eq "reset"} {
+        set levels {phi1 1 phi1b 0 phi1e 1 phi1eb 0 phi2 0 phi2b 1}
+    } else {
+        set levels {phi1 0 phi1b 1 phi1e 0 phi1eb 1 phi2 1 phi2b 0}
+    }
+    set text "* xi10 held in $phase
+.include $env(SIGNOFF_HEADER)
+.include $env(SIGNOFF_NETLIST)
+vdd    vdd   0 $vdd
+vref   vref  0 [expr {$vdd / 2}]
+ibias  vdd   ibias 100n
+vfs    fs16k 0 $vdd
+xbias  ibias fs16k vbp vcp vcn vdd 0 bias_mirror
+vmp    mps   0 dc [expr {$vdd / 2}] ac 1
+vmn    mns   0 [expr {$vdd / 2}]
+rmp    mps   micp 1k
+rmn    mns   micn 1k
+"
+    dict for {pin level} $levels {
+        append text "v$pin $pin 0 [expr {$level * $vdd}]\n"
+    }
+    append text "xdut micp micn vref phi1 phi1b phi1e phi1eb phi2 phi2b
++ vref vref vref vref vref vref vref vref vref vref vref vref vref vref
++ outp outn vbp vcp vcn vdd 0 xi10_stage
+"
+    return $text
+}
+
+# ------------------------------------------------------------------------------
+# 1. capacitor values at this corner
+# ------------------------------------------------------------------------------
+set deck "[frame reset].control\nop\n"
+foreach cap $caps {
+    lassign $cap name other
+    append deck "let c_$name = @c.xdut.$name.c1\[capacitance\]\n"
+    append deck "echo \"c_$name = \$&c_$name\"\n"
+}
+append deck ".endc\n.end\n"
+set log [bench::ngspice $dir noise_caps $deck]
+
+set c1 0.0
+set c2 0.0
+set ctot 0.0
+foreach cap $caps {
+    lassign $cap name other
+    set value [bench::value $log c_$name]
+    set ctot [expr {$ctot + $value}]
+    switch -- $other {
+        botp { set c1 [expr {$c1 + $value}] }
+        fbp  { set c2 [expr {$c2 + $value}] }
+    }
+}
+if {$c1 <= 0 || $c2 <= 0} {
+    error "noise: C1 (sump to botp) or C2 (sump to fbp) not found"
+}
+
+# ------------------------------------------------------------------------------
+# 2. reset: frozen charge referred to x+ - x-
+# e = 5 (q_p - q_n), and e = 10 (x+ - x-), so the input sees (q_p - q_n) / 2.
+# ------------------------------------------------------------------------------
+set ct [format %.6e $ctot]
+set ci [format %.6e $c1]
+set deck "[frame reset]bq q 0 v = ($ct * (v(xdut.sump) - v(xdut.sumn)) - $ci * (v(xdut.botp) - v(xdut.botn))) / (2 * $ci)
+.control
+noise v(q) vmp dec 20 [format %g $f_low] 10g
+let total = onoise_total
+echo \"reset_total = \$&total\"
+.endc
+.end
+"
+set reset_rms [bench::value [bench::ngspice $dir noise_reset $deck] reset_total]
+
+# ------------------------------------------------------------------------------
+# 3. amplify: differential output noise, summing nodes held by slow servos
+# ------------------------------------------------------------------------------
+set deck "[frame amplify]esrvp srvp 0 outp vref 100
+rsrvp srvp srvpf 1e6 noisy=0
+csrvp srvpf 0 1e6
+rsetp srvpf xdut.sump 1e12 noisy=0
+esrvn srvn 0 outn vref 100
+rsrvn srvn srvnf 1e6 noisy=0
+csrvn srvnf 0 1e6
+rsetn srvnf xdut.sumn 1e12 noisy=0
+.control
+noise v(outp,outn) vmp dec 20 [format %g $f_low] 10g
+let total = onoise_total
+echo \"amplify_total = \$&total\"
+.endc
+.end
+"
+set amplify_rms [bench::value [bench::ngspice $dir noise_amplify $deck] amplify_total]
+
+# ------------------------------------------------------------------------------
+# Input-referred, in band
+# ------------------------------------------------------------------------------
+set gain [expr {2.0 * $c1 / $c2}]
+set input_var [expr {$reset_rms ** 2 + ($amplify_rms / $gain) ** 2}]
+set band_share [expr {($band_hi - $band_lo) / ($fs / 2)}]
+
+meas::figure c1_ff [expr {$c1 * 1e15}]
+meas::figure reset_uv [expr {$reset_rms * 1e6}]
+meas::figure amplify_uv [expr {$amplify_rms / $gain * 1e6}]
+meas::figure sample_uvrms [expr {sqrt($input_var) * 1e6}]
+meas::figure xi10_uvrms [expr {sqrt($input_var * $band_share) * 1e6}]

@@ -1,0 +1,92 @@
+Palvane datasheet
+=================
+
+1. Design
+---------
+
+Palvane estimates the interaural time difference between two opposite
+microphones of a four-microphone array 10 mm across, where the largest ITD is
+29.15 us. With x+ = s(t + tau/2) and x- = s(t - tau/2), the difference
+x+ - x- is close to tau ds/dt. The gradient stage forms e = 10 (x+ - x-)
+from the samples at the end of each half period, and the derivative stage
+forms D = Gd (xcm[n] - xcm[n-1/2]) of the common mode. The DAC couples k units
+of D into the n-side summing node, so at code k
+
+    e = (2 tau C1 / C2 - k cu Gd T / (2 C2)) ds/dt,
+
+which vanishes at tau = k cu Gd T / (4 C1). With cu = 2.168 fF, C1 = 999 fF
+and Gd = C1d / C2d = 6.72, one DAC step is 0.2277 us at 16 kHz. The counter
+steps by +1 when sgn(e) equals sgn(D) and by -1 otherwise, and its top bits,
+rounded as (itd + 8) >>> 4 and clamped to plus and minus 127, set the DAC.
+
+Every gain element is a cascoded pseudo-nMOS inverter in weak inversion,
+reset through a T-switch in phi1 with its feedback capacitor on vref, so each
+output settles around vref in phi2 and the amplifier's offset and flicker
+noise cancel.
+
+2. Ports
+--------
+
+The pins are listed below.
+
+=========  =========  ==========================================================
+Pin        Direction  Function
+=========  =========  ==========================================================
+VDD, VSS   supply     1.2 V nominal, 1.08 V to 1.32 V
+MICP       analog in  x(+1,0), AC-coupled, biased from the same node as MICN
+MICN       analog in  x(-1,0), AC-coupled, biased from the same node as MICP
+IBIAS      analog in  100 nA into an nMOS diode, in both modes
+CLK        digital    16 kHz or 2 kHz, 50 % duty cycle within 1 %
+FS16K      digital    static: high for 16 kHz and full bias, low for 2 kHz
+RST_N      digital    clears the ITD counter, active low
+ITD[11:0]  digital    ITD code, two's complement, LSB 14.23 ns
+=========  =========  ==========================================================
+
+The microphone pins sit near VDD/2 with 100 mV peak full scale. Their DC
+levels must differ by at most 0.1 mV: the gradient stage amplifies x+ - x- by
+10 down to DC, and at a 1 kHz, 100 mV tone every 0.1 mV of difference is a
+dead band of 0.16 us around the true delay. Both pins must therefore be
+AC-coupled and biased from one node.
+
+3. Blocks
+---------
+
+Each block is one subcircuit in ``spice/``.
+
+=================  =============================================================
+Cell               Contents
+=================  =============================================================
+cascode_inverter   input nMOS 1/4 um, nMOS cascode 2/8 um, pMOS cascode 2/1 um,
+                   pMOS source 1/4 um; 230 nA at 16 kHz, a quarter at 2 kHz
+xi10_stage         two amplifiers, C1 = 5 x 0.2 pF and C2 = 0.2 pF a side, input
+                   and feedback transmission gates, reset T-switch, both 7-bit
+                   DAC arrays of 2.168 fF units
+xi00_derivative    two amplifiers; C1d of 16 x 41.9 fF in eight segments (seven
+                   parked on vref at 2 kHz), C2d = 46 units; the p side is the
+                   dummy
+dac_switches       per bit and side a plate switch onto vref or the side's bus;
+                   the buses rest on vref in phi1 and carry dout or ddum by sign
+                   in phi2
+comparator         StrongARM latch with 16 um2 input devices and a NOR output
+                   latch
+bias_mirror        IBIAS mirror, 4:1 mode ratio, cascode biases from a replica on
+                   an rhigh resistor, decoupling of every bias line
+reference_divider  vref = VDD/2 from 2 x 2.4 Mohm rhigh with 20 pF
+clock_phases       non-overlapping phi1 and phi2 with complements, phi1e, the
+                   comparator strobe and the logic clock
+=================  =============================================================
+
+4. Timing
+---------
+
+The clk edges set every phase. At the rising edge the strobe rises at once
+and both comparators decide at the end of phi2; about 200 ns later phi2 falls,
+phi1e rises with it, and phi1 and the logic clock rise after a gap of about
+25 ns. At the falling edge phi1e falls at once, which is the sampling
+instant, phi1 falls about 200 ns later, and phi2 rises after the gap.
+
+5. Results
+----------
+
+The results are listed in the README with the bench, corner and netlist of
+each figure.

@@ -1,0 +1,79 @@
+# ------------------------------------------------------------------------------
+# bench.tcl
+# ngspice runs and strobe sampling for command benches
+# ------------------------------------------------------------------------------
+package require Tcl 8.6
+
+namespace eval bench {}
+
+# Writes NAME.sp in dir, runs ngspice on it into NAME.log, and returns the
+# log. A non-zero exit or an error line in the log fails the bench.
+proc bench::ngspice {dir name deck} {
+    set path [file join $dir $name.sp]
+    set handle [open $path w]
+    puts $handle $deck
+    close $handle
+    set log_path [file join $dir $name.log]
+    if {[catch {exec ngspice -b $path > $log_path 2>@1} message]} {
+        error "$name: ngspice failed ($message), see $log_path"
+    }
+    set handle [open $log_path]
+    set log [read $handle]
+    close $handle
+    foreach line [split $log \n] {
+        if {[regexp {^Error|aborted|simulation\(s\) aborted} $line]} {
+            error "$name: ngspice reported \"$line\", see $log_path"
+        }
+    }
+    return $log
+}
+
+# Value of a "name = number" line in an ngspice log.
+proc bench::value {log name} {
+    if {![regexp -line "^$name = (\\S+)\\s*$" $log -> value] || ![string is double -strict $value]} {
+        error "no value for $name in the ngspice log"
+    }
+    return $value
+}
+
+# wrdata prints time with 9 digits, so two points around a breakpoint can
+# carry the same time. The later one of each such pair is kept.
+proc bench::distinct {data} {
+    set time [dict get $data time]
+    set keep {}
+    set count [llength $time]
+    for {set index 0} {$index < $count} {incr index} {
+        if {$index + 1 == $count || [lindex $time [expr {$index + 1}]] != [lindex $time $index]} {
+            lappend keep $index
+        }
+    }
+    if {[llength $keep] == $count} {
+        return $data
+    }
+    dict map {name values} $data {
+        lmap index $keep {lindex $values $index}
+    }
+}
+
+# For every rising edge of the strobe vector, the time and each listed vector
+# 20 ns ahead of it, while the comparators still see the settled outputs.
+# data is a table from meas::read_table.
+proc bench::strobe_samples {data vdd strobe vectors} {
+    set data [distinct $data]
+    set time [dict get $data time]
+    set strobes [meas::edges $time [dict get $data $strobe] [expr {$vdd / 2}] rise]
+    set times [lmap edge $strobes {expr {$edge - 20e-9}}]
+    if {[llength $times] == 0} {
+        error "no rising edge of $strobe"
+    }
+    set columns [lmap vector $vectors {meas::at $time [dict get $data $vector] $times}]
+    set samples {}
+    for {set index 0} {$index < [llength $times]} {incr index} {
+        set sample [list [lindex $times $index]]
+        foreach column $columns {
+            lappend sample [lindex $column $index]
+        }
+        lappend samples $sample
+    }
+    return $samples
+}

@@ -1,0 +1,56 @@
+# Palvane
+
+Palvane is a one-axis gradient-flow acoustic bearing front end in IHP SG13G2
+(sg13_lv devices, 1.2 V, 0 C to 70 C). It takes two opposite microphones of an
+array 10 mm across and delivers a 12-bit interaural time difference (ITD) code,
+LSB 14.23 ns, within 10 uW. Switched-capacitor stages with correlated double
+sampling form the spatial gradient xi10 and the common-mode derivative, a
+binary MIM DAC scales the derivative by the code and subtracts it from xi10,
+and a sign-sign LMS counter steps the code until the error e vanishes. The
+method follows Micropower Gradient Flow Acoustic Localizer (Stanačević and
+Cauwenberghs, Sections II and III).
+
+```
+ MICP ──┬─────────────► xi10_stage (2 x cascode_inverter, C1/C2, DAC arrays) ──► outp, outn ─► comparator ─► err_pos ─┐
+ MICN ──┤                        ▲ bottom plates                                                                      │
+        │                  dac_switches ◄── sgn, m[6:0] ◄── lms_update (12-bit counter) ◄── lclk ─────────────────────┤
+        │                        ▲ dout, ddum                                                                        │
+        └─────────────► xi00_derivative (2 x cascode_inverter, C1d in 8 segments) ──► ddum, dout ─► comparator ─► ddt_pos
+ IBIAS ─► bias_mirror ─► vbp, vcp, vcn        VDD ─► reference_divider ─► vref        CLK ─► clock_phases ─► phases
+```
+
+Each analog block is one hand-written SPICE subcircuit in `spice/`, and
+`spice/palvane_analog.spice` joins them. The logic is `rtl/lms_update.sv`.
+The datasheet is `doc/datasheet.rst`, the review of the plan
+`doc/design_review.rst`, and every design failure met so far has a note in
+`doc/failures/`.
+
+## Results
+
+The table gives each figure with the bench, corner and netlist that made it.
+Every netlist is the schematic; the drawn core does not exist yet. Rows that
+are not met or not built stand in `signoff/pending`, which sign-off prints.
+
+| Figure | Limit | Result | Bench, corner, netlist |
+|---|---|---|---|
+RESULTS_TABLE
+
+## Tools
+
+The project needs `signoff`, the sign-off command installed on this machine,
+with ngspice 45, Icarus Verilog 13, Yosys with read_slang, tclsh 8.6 with
+tcllib and the IHP SG13G2 kit under `$PDK_ROOT`. Only a last line of
+`SIGNOFF PASS` from `signoff run` is signed off; `SIGNOFF OPEN` means that
+everything that failed is on the pending list.
+
+## Commands
+
+Both work on a fresh machine with nothing built before.
+
+```
+make channel   # the whole channel at tt on transistors: code trace and figures
+make check     # build, Tcl and Icarus tests, then signoff run on signoff/palvane.toml
+```
+
+`make gates-test` runs the synthesised logic as kit transistors for 41 clocks;
+it takes about 13 minutes and is not part of `make check`.
