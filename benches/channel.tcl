@@ -82,7 +82,12 @@ wrdata [file join $dir channel.dat] [join $nodes { }]
 .end
 "
 set started [clock milliseconds]
-bench::ngspice $dir channel $deck
+set log [bench::ngspice $dir channel $deck]
+# ngspice goes on with every logic output at 0 when d_cosim cannot load
+# the design, so that is caught here
+if {[regexp -line {^.*(Unable to open|mismatched XSPICE).*$} $log line]} {
+    error "channel: d_cosim did not load the logic: $line"
+}
 set seconds [expr {([clock milliseconds] - $started) / 1000.0}]
 
 # ------------------------------------------------------------------------------

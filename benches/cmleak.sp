@@ -4,9 +4,12 @@ Palvane cmleak: common-mode leakthrough into xi10
 * Common-mode tone, then differential tone, at fs/16
 * ------------------------------------------------------------------------------
 * The gradient stage runs on its own, with bench phases, its bias and
-* reference, the DAC at code zero (every plate on vref) and the error
-* comparator as its load. The differential tone is 10 mV a side (e = 200 mV),
-* inside the 250 mV full scale, so the leak is taken per volt of input.
+* reference, and the DAC at code zero (every plate on vref). 100 fF a side
+* stands in for the error comparator, the middle of its input capacitance
+* after a decision (105 fF to 210 fF); with the comparator itself the
+* transient stops now and then with "timestep too small". The differential
+* tone is 10 mV a side (e = 200 mV), inside the 250 mV full scale, so the
+* leak is taken per volt of input.
 
 .param slow = 1
 .include $ROOT/benches/phases.spice
@@ -32,7 +35,8 @@ xref   vdd 0 vref reference_divider
 xdut   micp micn vref phi1 phi1b phi1e phi1eb phi2 phi2b
 +      vref vref vref vref vref vref vref vref vref vref vref vref vref vref
 +      outp outn vbp vcp vcn vdd 0 xi10_stage
-xcmp   outp outn strobe err_pos vdd 0 comparator
+xlcp   outp 0 cap_cmim w=8.1u l=8.1u
+xlcn   outn 0 cap_cmim w=8.1u l=8.1u
 
 .tran 1u {tstop}
 

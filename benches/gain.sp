@@ -3,8 +3,9 @@ Palvane gain: xi10 gradient gain against 2 C1/C2
 * gain.sp
 * Slow differential ramp through the gradient stage
 * ------------------------------------------------------------------------------
-* The gradient stage runs with bench phases, its bias and reference, the DAC
-* at code zero (every plate on vref) and the error comparator as its load.
+* The gradient stage runs with bench phases, its bias and reference, and the
+* DAC at code zero (every plate on vref). 100 fF a side stands in for the
+* error comparator, as in the cmleak bench.
 
 .param slow = 1
 .include $ROOT/benches/phases.spice
@@ -24,7 +25,8 @@ xref   vdd 0 vref reference_divider
 xdut   micp micn vref phi1 phi1b phi1e phi1eb phi2 phi2b
 +      vref vref vref vref vref vref vref vref vref vref vref vref vref vref
 +      outp outn vbp vcp vcn vdd 0 xi10_stage
-xcmp   outp outn strobe err_pos vdd 0 comparator
+xlcp   outp 0 cap_cmim w=8.1u l=8.1u
+xlcn   outn 0 cap_cmim w=8.1u l=8.1u
 
 * ------------------------------------------------------------------------------
 * reset T-switch, held open: off conductance from output to summing node

@@ -28,12 +28,24 @@ The datasheet is `doc/datasheet.rst`, the review of the plan
 ## Results
 
 The table gives each figure with the bench, corner and netlist that made it.
-Every netlist is the schematic; the drawn core does not exist yet. Rows that
-are not met or not built stand in `signoff/pending`, which sign-off prints.
+Every netlist is the schematic; the drawn core does not exist yet. The
+figures come from `signoff sim` runs of each bench at each corner on the
+committed netlists. Rows that are not met or not built stand in
+`signoff/pending`, which sign-off prints with their reasons.
 
 | Figure | Limit | Result | Bench, corner, netlist |
 |---|---|---|---|
-RESULTS_TABLE
+| xi10 input noise, 100 Hz to 1 kHz, 16 kHz (estimate) | at most 100 uVrms | 49.8 / 54.8 / 52.2 uVrms | noise, tt / ss_cold / ff_hot, schematic |
+| Common-mode leakthrough, 10 mismatch samples | at most -40 dB | -70.6 / -70.1 / -62.9 dB worst | cmleak, tt / ss_cold / ff_hot, both modes, schematic |
+| Gradient gain error | at most 2 % | 0.43 / 0.45 / 0.94 % worst | gain, tt / ss_cold / ff_hot, both modes, schematic |
+| Settling at the strobe, xi10 | at most 0.1 % | 0.052 % (16 kHz), 0.012 % (2 kHz) | settle, ss_cold, schematic |
+| Settling at the strobe, derivative | at most 0.1 % | 0.040 % (16 kHz), 0.003 % (2 kHz) | settle, ss_cold, schematic |
+| Phase margin, both amplifiers | at least 60 deg | 87.4 deg worst | stability, all corners, both modes, schematic |
+| Open-loop gain over the output swing | at least 72 dB (project row) | 55.5 dB worst, 62.5 dB at mid-rail (tt) | stability, all corners, schematic; not met |
+| Offset of e, 10 mismatch samples | at most 2 mV (project row) | 1.02 / 0.58 / 42.1 mV worst | cmleak, tt / ss_cold / ff_hot, schematic; not met at ff_hot |
+| Power at 16 kHz | at most 10 uW | 7.50 uW | power, tt, schematic and gate-level logic |
+| Power at 2 kHz | at most 3 uW | 6.58 uW | power, tt, schematic and gate-level logic; not met |
+| ITD error after convergence | at most 0.5 us | not measured | channel, tt, schematic; the run does not complete |
 
 ## Tools
 
