@@ -47,9 +47,10 @@ The table lists each finding with its failing case, severity and fix.
      - True delay midway between DAC levels (1.480 us), tone phase 11.25
        degrees from every zero of ds/dt, decisions compared with the model
        fed the transistors' own code, e resolved to 10 uV.
-     - Now: the channel bench with that delay and phase, printing e and both
-       decisions per clock and the smallest settled e; the run at tighter
-       tolerances. Later: agreement against the model.
+     - Written, not yet working: the channel bench with that delay and
+       phase prints e and both decisions per clock and the smallest settled
+       e, but no run has yet completed with the logic counting, and the run
+       at tighter tolerances is not made. Later: agreement against the model.
    * - DR4
      - The common-mode bench would judge 2 kHz mode at its Nyquist frequency,
        with a reading set by the tone's start phase.
@@ -69,8 +70,9 @@ The table lists each finding with its failing case, severity and fix.
      - moderate
      - Input pair of at least 16 um2 (1 mV one sigma); the model carries the
        offset.
-     - Now: the comparator's input pair is 16 um2 a side. Later: the offset
-       run over ten samples as a figure, and the model's stretch row.
+     - Now: the comparator's input pair is 16 um2 a side; a scratch run of
+       ten mismatch samples at tt gave -1.3 mV mean and 1.6 mV sigma. Later:
+       that run as a bench and a figure, and the model's stretch row.
    * - DR7
      - The plan's noise total was mis-added.
      - moderate
@@ -111,8 +113,9 @@ is entered in the project's own terms.
      - Hold the transistor ITD to the known delay at every corner, and limit
        the offset of e under mismatch at every corner in both modes.
      - Now: the project row e_offset (cmleak, at most 2 mV, ten samples,
-       every corner, both modes) and the project row channel_itd_corners,
-       which stays pending until the channel completes at ss_cold and ff_hot.
+       every corner, both modes), which the design misses at ff_hot with
+       42 mV in 2 kHz mode, so the case holds. The ITD row at ss_cold and
+       ff_hot waits for a working channel and stands in the pending list.
    * - R3
      - A DC difference between MICP and MICN is amplified by 10 down to DC;
        5 mV puts 50 mV on e and stops the loop for any delay error below 8 us.

@@ -24,7 +24,8 @@ Cause
    Not found. The failure needs clock_phases and the comparators together,
    and it moves with every change of step control, which points at a
    numerical interaction of the regenerative latches and the PSP model
-   rather than at a single net.
+   rather than at a single net. At reltol 5e-5 the channel ran all 192
+   clocks in 55 minutes once, outside CI; at 1e-4 it stops at about clock 19.
 
 Fix so far
    The block benches (gain, settle, cmleak, power) drive the phases and the
