@@ -30,7 +30,8 @@ The datasheet is `doc/datasheet.rst`, the review of the plan
 The table gives each figure with the bench, corner and netlist that made it.
 Every netlist is the schematic; the drawn core does not exist yet. The
 figures come from `signoff sim` runs of each bench at each corner on the
-committed netlists. Rows that are not met or not built stand in
+committed netlists, and a whole `signoff run` from a clean clone reproduced
+them and ended SIGNOFF OPEN. Rows that are not met or not built stand in
 `signoff/pending`, which sign-off prints with their reasons.
 
 | Figure | Limit | Result | Bench, corner, netlist |
