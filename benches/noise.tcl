@@ -18,7 +18,6 @@ source [file join $root scripts bench.tcl]
 
 set dir     $env(SIGNOFF_DIR)
 set vdd     $env(SIGNOFF_VDD)
-set temp    $env(SIGNOFF_TEMP)
 set fs      16e3
 set band_lo 100.0
 set band_hi 1000.0

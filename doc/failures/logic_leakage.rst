@@ -8,10 +8,13 @@ Symptom
    1.09 uW there.
 
 Cause
-   Not found yet. It is far more than 130 low-voltage cells should leak at
-   27 C, so a cell input held between the rails, a contention in the
-   flip-flops after their reset, or an error in the bench (an input left on
-   a slow source) is more likely than leakage.
+   Found in a review of the bench, not yet mended. The logic deck's err_pos
+   source keeps alternating every 200 ns through the window that is taken as
+   leakage, so the counter's next-state logic switches there and its energy
+   is read as static current, then counted at full weight in both modes.
 
 Fix
-   None yet; power_2k stands in the pending list with its figure.
+   Not in yet. An err_pos that alternates only while the clock runs left the
+   window quiet, but the kit's flip-flops then stopped the run with
+   "timestep too small" at 405 ns, so the bench was kept as it was and
+   power_2k stands in the pending list with its figure and this reason.
