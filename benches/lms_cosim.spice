@@ -21,8 +21,17 @@
 
 * Both thresholds sit at mid-supply. A gap between them would pass X to the
 * Verilog, and 0 to X to 1 on clk counts as two rising edges.
-ain [clk rst_n err_pos ddt_pos] [d_clk d_rst_n d_err_pos d_ddt_pos] lms_in
+ain [clk rst_n err_pos ddt_pos] [d_clk d_pin_rst_n d_err_pos d_ddt_pos] lms_in
 .model lms_in adc_bridge (in_low=0.6 in_high=0.6 rise_delay=100p fall_delay=100p)
+
+* Icarus applies the t = 0 inputs before its always blocks wait on an edge,
+* so a reset held low from t = 0 is never seen and the counter stays X. The
+* reset seen by the logic is therefore held high for the first 10 ns, and
+* the pin's own low level then arrives as a falling edge.
+vstart start  0 pwl(0 1.2 10n 1.2 11n 0)
+astart [start] [d_start] lms_in
+aopen  [d_pin_rst_n d_start] d_rst_n lms_start
+.model lms_start d_or (rise_delay=100p fall_delay=100p)
 
 * ----------------------------------------------------------------------------
 * Logic

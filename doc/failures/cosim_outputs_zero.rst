@@ -2,21 +2,24 @@ Logic under d_cosim held its outputs at zero
 ============================================
 
 Symptom
-   The one channel run that completed (192 clocks at reltol 5e-5, tt,
-   outside CI) kept every ITD bit and every DAC bit at 0 V for the whole run,
-   although both comparators decided every clock and their outputs swung
-   rail to rail. The code therefore never left 0, against 104 counts for the
-   1.480 us delay. ngspice printed no d_cosim error, and the compiled design
-   was in place.
+   The one channel run that completed in the first landing (192 clocks at
+   reltol 5e-5, tt, outside CI) kept every ITD bit and every DAC bit at 0 V
+   for the whole run, although both comparators decided every clock and
+   their outputs swung rail to rail. The code never left 0, against 104
+   counts for the 1.480 us delay.
 
 Cause
-   Not found yet. The same wrapper and design counted as expected in a short
-   deck with pulse sources on clk, err_pos and ddt_pos. What differs in the
-   channel is that clk, rst_n and the decisions come from transistor outputs
-   and that the run is long; a held reset or a clock the adc_bridge never
-   sees would both give this picture.
+   The counter never left X. Icarus under d_cosim applies the inputs of
+   t = 0 before the ``always_ff @(posedge clk or negedge rst_n)`` block waits
+   on its edges, so a reset that is low from t = 0 gives no falling edge. In
+   the channel RST_N rises at 15.6 us and the logic clock first rises at
+   62.7 us, so no clock edge comes while the reset is low either. d_cosim
+   reports an output only when it changes, so X reads as 0 V.
 
 Fix
-   None yet. The channel bench now fails when ngspice reports that d_cosim
-   could not load the design, and the next step is to record the d_cosim
-   input nodes in the channel run.
+   The lms_cosim wrapper holds the reset seen by the logic high for the first
+   10 ns (an OR of the pin with a start pulse), so the pin's own low level
+   then arrives as a falling edge. With that change the code steps by one a
+   clock from the first logic clock. The channel prints logic_slips, the
+   clocks at which the code did not move by the step that both decisions
+   ask for.
