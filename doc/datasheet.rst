@@ -80,10 +80,26 @@ clock_phases       non-overlapping phi1 and phi2 with complements, phi1e, the
 ---------
 
 The clk edges set every phase. At the rising edge the strobe rises at once
-and both comparators decide at the end of phi2; about 200 ns later phi2 falls,
-phi1e rises with it, and phi1 and the logic clock rise after a gap of about
-25 ns. At the falling edge phi1e falls at once, which is the sampling
-instant, phi1 falls about 200 ns later, and phi2 rises after the gap.
+and both comparators decide at the end of phi2. phi2 is held for a chain of
+eight long-channel inverters and then falls, phi1e rises with it, and phi1
+and the logic clock rise after the non-overlap gap. At the falling edge phi1e
+falls at once, which is the sampling instant, phi1 falls after the same
+chain, and phi2 rises after the gap. The table gives the clock bench's
+figures on the schematic, with the decision time of a comparator for a
+10 uV input on the same strobe.
+
+==========================  =======  =======  =======
+Figure                      tt       ss_cold  ff_hot
+==========================  =======  =======  =======
+Hold after strobe (ns)      18.2     21.5     17.6
+Decision for 10 uV (ns)     4.95     6.61     4.46
+Hold over decision          3.68     3.25     3.94
+Shorter gap (ns)            4.08     5.12     3.65
+phi1e ahead of phi1 (ns)    19.1     22.5     18.2
+==========================  =======  =======  =======
+
+The project holds the hold at three decision times or more and both gaps at
+3 ns or more, at every corner.
 
 5. Results
 ----------

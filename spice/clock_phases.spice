@@ -5,25 +5,44 @@
 .subckt clock_phases clk phi1 phi1b phi1e phi1eb phi2 phi2b strobe lclk vdd vss
 
 * ------------------------------------------------------------------------------
-* Input and hold delay
+* Input buffer
 * ------------------------------------------------------------------------------
-
-* input buffer
 xi1p ckb    clk   vdd vdd sg13_lv_pmos w=0.6u  l=0.13u
 xi1n ckb    clk   vss vss sg13_lv_nmos w=0.3u  l=0.13u
 xi2p ck     ckb   vdd vdd sg13_lv_pmos w=1u    l=0.13u
 xi2n ck     ckb   vss vss sg13_lv_nmos w=0.5u  l=0.13u
 
-* The clk edge is delayed by about 200 ns through a 10 um long inverter
-* ramping a MIM capacitor. Its saturation current tracks vdd, so the delay
-* spreads 1.5x from ss_cold to ff_hot, where an rhigh RC spreads 2.5x.
-xd1p ramp   ck    vdd vdd sg13_lv_pmos w=0.6u  l=10u    ; same current as the nmos below, equal delay on both edges
-xd1n ramp   ck    vss vss sg13_lv_nmos w=0.17u l=10u
-xd1c ramp   vss   cap_cmim w=21u l=21u                  ; 0.66 pF, sets the phi2 hold after the strobe
-xd2p ckd    ramp  vdd vdd sg13_lv_pmos w=0.6u  l=1u     ; long to limit crowbar current on the slow ramp
-xd2n ckd    ramp  vss vss sg13_lv_nmos w=0.2u  l=1u
-xd3p ckdb   ckd   vdd vdd sg13_lv_pmos w=0.6u  l=0.13u
-xd3n ckdb   ckd   vss vss sg13_lv_nmos w=0.3u  l=0.13u
+* ------------------------------------------------------------------------------
+* Hold chain
+* ------------------------------------------------------------------------------
+
+* Eight long-channel inverters give about 21 ns. A long inverter loaded by
+* the next one has its delay set by L squared and not by the corner, and
+* every input still sees an edge of 2 ns to 5 ns. The comparators decide
+* 10 uV in 7 ns at ss_cold, so phi2 is held about three times that after
+* the strobe. A slow RC ramp here stopped whole-circuit runs.
+xh1p h1     ck    vdd vdd sg13_lv_pmos w=0.3u  l=2.5u   ; about 2.6 ns a stage
+xh1n h1     ck    vss vss sg13_lv_nmos w=0.15u l=2.5u
+xh2p h2     h1    vdd vdd sg13_lv_pmos w=0.3u  l=2.5u
+xh2n h2     h1    vss vss sg13_lv_nmos w=0.15u l=2.5u
+xh3p h3     h2    vdd vdd sg13_lv_pmos w=0.3u  l=2.5u
+xh3n h3     h2    vss vss sg13_lv_nmos w=0.15u l=2.5u
+xh4p h4     h3    vdd vdd sg13_lv_pmos w=0.3u  l=2.5u
+xh4n h4     h3    vss vss sg13_lv_nmos w=0.15u l=2.5u
+xh5p h5     h4    vdd vdd sg13_lv_pmos w=0.3u  l=2.5u
+xh5n h5     h4    vss vss sg13_lv_nmos w=0.15u l=2.5u
+xh6p h6     h5    vdd vdd sg13_lv_pmos w=0.3u  l=2.5u
+xh6n h6     h5    vss vss sg13_lv_nmos w=0.15u l=2.5u
+xh7p h7     h6    vdd vdd sg13_lv_pmos w=0.3u  l=2.5u
+xh7n h7     h6    vss vss sg13_lv_nmos w=0.15u l=2.5u
+xh8p h8     h7    vdd vdd sg13_lv_pmos w=0.3u  l=2.5u
+xh8n h8     h7    vss vss sg13_lv_nmos w=0.15u l=2.5u
+
+* sharpen
+xd1p ckdb   h8    vdd vdd sg13_lv_pmos w=0.6u  l=0.13u
+xd1n ckdb   h8    vss vss sg13_lv_nmos w=0.3u  l=0.13u
+xd2p ckd    ckdb  vdd vdd sg13_lv_pmos w=0.6u  l=0.13u
+xd2n ckd    ckdb  vss vss sg13_lv_nmos w=0.3u  l=0.13u
 
 * ------------------------------------------------------------------------------
 * Non-overlap core
@@ -41,14 +60,16 @@ xb2  p2     gap1  b1  vdd sg13_lv_pmos w=0.6u  l=0.13u
 xb3  p2     ckd   vss vss sg13_lv_nmos w=0.3u  l=0.13u
 xb4  p2     gap1  vss vss sg13_lv_nmos w=0.3u  l=0.13u
 
-* The gap nodes follow the driven phi1b and phi2b with a slow fall, so a
-* phase starts about 25 ns after the other has ended.
-xg1p gap1   phi1b vdd vdd sg13_lv_pmos w=0.3u  l=0.13u
-xg1n gap1   phi1b vss vss sg13_lv_nmos w=0.15u l=10u    ; weak pull-down sets the non-overlap gap
-xg1c gap1   vss   cap_cmim w=7u l=7u
-xg2p gap2   phi2b vdd vdd sg13_lv_pmos w=0.3u  l=0.13u
-xg2n gap2   phi2b vss vss sg13_lv_nmos w=0.15u l=10u
-xg2c gap2   vss   cap_cmim w=7u l=7u
+* Each gap node follows its driven phase through two long inverters, so a
+* phase starts about 5 ns after the other has ended at its own output.
+xg1p g1     phi1  vdd vdd sg13_lv_pmos w=0.3u  l=2.5u
+xg1n g1     phi1  vss vss sg13_lv_nmos w=0.15u l=2.5u
+xg2p gap1   g1    vdd vdd sg13_lv_pmos w=0.3u  l=2.5u
+xg2n gap1   g1    vss vss sg13_lv_nmos w=0.15u l=2.5u
+xg3p g2     phi2  vdd vdd sg13_lv_pmos w=0.3u  l=2.5u
+xg3n g2     phi2  vss vss sg13_lv_nmos w=0.15u l=2.5u
+xg4p gap2   g2    vdd vdd sg13_lv_pmos w=0.3u  l=2.5u
+xg4n gap2   g2    vss vss sg13_lv_nmos w=0.15u l=2.5u
 
 * ------------------------------------------------------------------------------
 * Output drivers

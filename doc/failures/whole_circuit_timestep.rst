@@ -3,32 +3,39 @@ Whole-circuit transients stop with "timestep too small"
 
 Symptom
    With clock_phases driving both comparators, the transients of the whole
-   circuit stop after 2 to 17 clocks with "Timestep too small" at a phase
-   edge (100 ns to 300 ns after a clk edge). ngspice blames a different pin
-   net from run to run (ibias, micp, clk, fs16k) or records no cause. The
-   same blocks run for the full length when the phases and the strobe come
-   from bench sources, and clock_phases runs alone.
+   circuit stopped after 2 to 17 clocks with "Timestep too small" at a phase
+   edge. ngspice blamed a different pin net from run to run (ibias, micp,
+   clk, fs16k) or recorded no cause. The same blocks ran for the full length
+   when the phases and the strobe came from bench sources.
 
-What was tried
-   Integration method and tolerances (gear and trap, reltol 2e-5 to 1e-3,
-   chgtol, abstol, vntol, trtol and the XSPICE trtol override), KLU,
-   rshunt, a larger maximum step, gmin, a bench capacitor and a resistive
-   source on IBIAS, ideal resistors in place of rhigh, cap_cmim without its
-   series resistor, a slower strobe edge, a later strobe end, and a second
-   clock generator built around an RC delay and a Schmitt trigger. None
-   removed the failure; the Schmitt-trigger version also made the operating
-   point fail and was dropped. Only gear at reltol 1e-4 ran ten clocks
-   reliably, and the channel still stopped at clock 17 that way.
+First cause: an RC ramp in clock_phases
+   The 200 ns hold was a 10 um long inverter ramping a 0.66 pF MIM into the
+   next inverter. At ss_cold the step grew to 24 ns to 70 ns along that
+   ramp, and the step that crossed the next gate's threshold turned the
+   Newton solution to NaN in every device, after which every retry failed.
+   The two non-overlap gaps were 25 ns to 50 ns ramps into NOR gates in the
+   same way. An RC delay into a Schmitt trigger, tried earlier, did not help
+   and also broke the operating point.
 
-Cause
-   Not found. The failure needs clock_phases and the comparators together,
-   and it moves with every change of step control, which points at a
-   numerical interaction of the regenerative latches and the PSP model
-   rather than at a single net. At reltol 5e-5 the channel ran all 192
-   clocks in 55 minutes once, outside CI; at 1e-4 it stops at about clock 19.
+   Fix: clock_phases was rebuilt so that every gate input sees an edge of
+   2 ns to 6 ns. The hold is a chain of eight long-channel inverters, each
+   loaded only by the next, and each gap follows its driven phase through two
+   more. The hold is sized from the comparators' decision time (6.6 ns for
+   10 uV at ss_cold) with a margin of three, which the clock bench holds as a
+   project row at every corner, together with the gaps.
 
-Fix so far
-   The block benches (gain, settle, cmleak, power) drive the phases and the
-   strobe from bench sources with 10 ns edges through 100 ohm, which ran
-   cleanly at every setting tried. The channel keeps the real clock_phases,
-   as it must, and stays open until it completes.
+Second cause: a long step onto a clk edge
+   With the new generator the clock deck at ss_cold and the channel at
+   ss_cold (and at tt with reltol 3e-5) still stopped, each time exactly at
+   a falling clk edge (93.75 us and 343.75 us), with the step at 1.25e-18 s.
+   The saved nodes at the edge were smooth, with nothing near a gate
+   threshold. The steps before it were 1 us, the last one 0.92 us to land on
+   the edge, and from that point no step converged. The same deck ran
+   through with a 100 ns maximum step, or with one more source corner 16 us
+   earlier, so the failure follows the step history into the edge and not a
+   node of the circuit. Why Newton fails from that point was not found
+   inside ngspice.
+
+   Fix: frame.spice carries three unloaded sources with corners 1 us, 100 ns
+   and 10 ns ahead of every clk edge, so ngspice shortens its step before
+   each edge. This adds about 25 time points a clock.
