@@ -75,8 +75,10 @@ xlogic lclk rst_n err_pos ddt_pos
 .control
 set wr_singlescale
 set wr_vecnames
+set xtrtol=3
 save [join $nodes { }]
 tran 1u $tstop
+rusage traniter
 wrdata [file join $dir channel.dat] [join $nodes { }]
 .endc
 .end
@@ -93,43 +95,39 @@ set seconds [expr {([clock milliseconds] - $started) / 1000.0}]
 # ------------------------------------------------------------------------------
 # Per-clock trace
 # ------------------------------------------------------------------------------
-set data [meas::read_table [file join $dir channel.dat]]
-set time [dict get $data time]
+set data [bench::distinct [meas::read_table [file join $dir channel.dat]]]
 set samples [bench::strobe_samples $data $vdd v(xdut.strobe) {v(xdut.outp) v(xdut.outn) v(xdut.ddum) v(xdut.dout)}]
 if {[llength $samples] != $nclk} {
     error "channel: [llength $samples] strobes, expected $nclk"
 }
 
-proc level {name t} {
-    global data time vdd
-    lassign [meas::at $time [dict get $data $name] $t] v
-    expr {$v > $vdd / 2 ? 1 : 0}
+# decisions and the updated code, read half a period after each strobe
+set logic_nodes {v(err_pos) v(ddt_pos)}
+for {set bit 0} {$bit < 12} {incr bit} {
+    lappend logic_nodes v(itd$bit)
 }
-
-proc code_at {t} {
-    set code 0
-    for {set bit 0} {$bit < 12} {incr bit} {
-        set code [expr {$code | ([level v(itd$bit) $t] << $bit)}]
-    }
-    expr {$code >= 2048 ? $code - 4096 : $code}
-}
+set reads [lmap sample $samples {expr {[lindex $sample 0] + $tclk / 2}}]
+set levels [bench::levels $data $vdd $logic_nodes $reads]
 
 set codes {}
 set e_list {}
 set previous 0
 set logic_slips 0
 set clock 0
-foreach sample $samples {
+foreach sample $samples level $levels {
     incr clock
     lassign $sample ts outp outn ddum dout
     set e [expr {$outp - $outn}]
     set d [expr {$ddum - $dout}]
 
-    # decisions and the updated code, read half a period later
-    set tread [expr {$ts + $tclk / 2}]
-    set err_pos [level v(err_pos) $tread]
-    set ddt_pos [level v(ddt_pos) $tread]
-    set code [code_at $tread]
+    set bits [lassign $level err_pos ddt_pos]
+    set code 0
+    set weight 1
+    foreach bit $bits {
+        incr code [expr {$bit * $weight}]
+        set weight [expr {2 * $weight}]
+    }
+    set code [expr {$code >= 2048 ? $code - 4096 : $code}]
 
     set expected [expr {$previous + ($err_pos == $ddt_pos ? 1 : -1)}]
     set expected [expr {min(2047, max(-2048, $expected))}]
@@ -157,3 +155,4 @@ meas::figure final_code [lindex $codes end]
 meas::figure smallest_e_mv [expr {$smallest * 1e3}]
 meas::figure logic_slips $logic_slips
 meas::figure run_s $seconds
+meas::figure iterations_per_clock [expr {[bench::iterations $log] / double($nclk)}]

@@ -77,3 +77,28 @@ proc bench::strobe_samples {data vdd strobe vectors} {
     }
     return $samples
 }
+
+# Logic level (0 or 1 against vdd/2) of each listed vector at each time, in
+# one lookup per vector. Returns one list of levels per time, in the order
+# of the vectors. The table must already be free of repeated times.
+proc bench::levels {data vdd vectors times} {
+    set time [dict get $data time]
+    set columns [lmap vector $vectors {
+        lmap v [meas::at $time [dict get $data $vector] $times] {
+            expr {$v > $vdd / 2 ? 1 : 0}
+        }
+    }]
+    set result {}
+    for {set index 0} {$index < [llength $times]} {incr index} {
+        lappend result [lmap column $columns {lindex $column $index}]
+    }
+    return $result
+}
+
+# Transient Newton iterations from the "rusage traniter" line of a log.
+proc bench::iterations {log} {
+    if {![regexp -line {^Transient iterations = (\d+)\s*$} $log -> count]} {
+        error "no transient iteration count in the ngspice log"
+    }
+    return $count
+}

@@ -54,4 +54,29 @@ test value-3 {a missing name fails} -body {
     bench::value "bar = 1\n" foo
 } -returnCodes error -match glob -result {*no value*}
 
+test levels-1 {levels at several times, one list per time} -body {
+    set data [bench::distinct $table]
+    bench::levels $data 1.2 {v(strobe) v(out)} {0.25 1.25 2.25 3.25}
+} -result {{0 0} {1 1} {0 1} {1 1}}
+
+test levels-2 {a table with repeated times fails} -body {
+    bench::levels $table 1.2 {v(out)} {1.25}
+} -returnCodes error -match glob -result {*not increasing*}
+
+test levels-3 {a time outside the table fails} -body {
+    bench::levels [bench::distinct $table] 1.2 {v(out)} {0.5 4.0}
+} -returnCodes error -match glob -result {*outside the data*}
+
+test levels-4 {a missing vector fails} -body {
+    bench::levels [bench::distinct $table] 1.2 {v(missing)} {0.5}
+} -returnCodes error -match glob -result *
+
+test iterations-1 {reads the transient iteration count} -body {
+    bench::iterations "Total iterations = 9\nTransient iterations = 8123\n"
+} -result 8123
+
+test iterations-2 {a log without the count fails} -body {
+    bench::iterations "Transient timepoints = 12\n"
+} -returnCodes error -match glob -result {*no transient iteration count*}
+
 cleanupTests
