@@ -56,6 +56,11 @@ $cosim
 .param vdd = $vdd
 .param fs_khz = 16
 .include [file join $root benches frame.spice]
+
+* The default chgtol of 1e-14 C leaves the truncation error of every node
+* below about 10 fF unchecked, and a step grown across a gate edge there
+* can turn the solution to NaN, which no shorter step recovers from.
+.options chgtol=1e-15
 [expr {$options eq "" ? "" : ".options $options"}]
 
 vmp    mps   0 sin({vmid} $amp $ftone 0 0 $phase_p)

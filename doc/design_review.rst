@@ -124,3 +124,127 @@ is entered in the project's own terms.
        most 0.1 mV in the port table (0.16 us of dead band).
      - Now: the port table of the datasheet. Later: a channel run at 0.1 mV
        difference.
+
+3. Findings of the review of the first landing
+----------------------------------------------
+
+The first landing was reviewed by reading its netlists, benches and logs, by
+a clean-clone run of CI and by short diagnostic runs. The table lists each
+finding. L3 corrects the plan's own fix for DR2.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - The logic never left reset under d_cosim: a reset low from t = 0 gives
+       Icarus no falling edge, so the counter stayed X and read as 0 V.
+     - serious
+     - The lms_cosim wrapper holds the logic's reset high for the first
+       10 ns, so the pin's low level arrives as an edge.
+     - Now: the channel counts from the first logic clock, and prints
+       logic_slips, the clocks where the code did not take the step that
+       both decisions ask for.
+   * - L2
+     - The 200 ns RC ramp of clock_phases stopped whole-circuit runs at
+       ss_cold and doubled the iterations of a clock.
+     - serious
+     - Every gate input in clock_phases sees an edge of a few nanoseconds:
+       a hold of eight long-channel inverters sized from the comparators'
+       decision time at ss_cold with a margin of three, and gaps of two
+       more.
+     - Now: the clock bench holds the hold margin and both gaps as project
+       rows at every corner, and the channel runs on the real generator.
+   * - L3
+     - A T-switch midpoint on vref leaks 29 pA to 69 pA at ff_hot, unequal
+       between the sides, and moves e by up to 42 mV in 2 kHz mode.
+     - serious
+     - Each midpoint held at its own amplifier's trip point, with the
+       off-state current or the float time cut further in 2 kHz mode.
+     - Later: e_offset at every corner in both modes stays pending with its
+       figure; the offset of D is not printed yet.
+   * - L4
+     - The power bench read the logic's switching as leakage.
+     - moderate
+     - The logic clocked at the mode's rate with quiet inputs between edges.
+     - Later: power_2k stays pending with its figure.
+   * - L5
+     - cmleak, gain and settle load each output with 100 fF, not the
+       comparator.
+     - moderate
+     - The real comparators as loads, once the channel runs.
+     - Later.
+   * - L6
+     - The stability bench's operating point converged only through the
+       transient fallback.
+     - moderate
+     - A DC path that lets the operating point converge.
+     - Later.
+   * - L7
+     - The channel cost about 45 minutes a corner (4341 Newton iterations a
+       clock).
+     - moderate
+     - L2 first, then xtrtol=3, and at most 3000 iterations a clock.
+     - Now: xtrtol=3 in the channel deck, and the iterations a clock printed
+       as a figure. The 3000 is not met yet and stands in the pending list.
+   * - L8
+     - A hand-written converter turns the gate netlist into SPICE.
+     - minor
+     - The power bench takes the logic from the flow's netlist.
+     - Later, with the flow.
+   * - L9
+     - The channel's post-processing failed on repeated time points and took
+       longer than the simulation.
+     - serious
+     - Repeated points removed once, and every clock's levels looked up in
+       one call per vector.
+     - Now: bench::levels with tests on a table with repeated points, and
+       the channel completing in CI.
+
+4. Review of the changes
+------------------------
+
+The fixes for L2, L3 and L7 change the architecture, so they were reviewed
+again by calculation. The table lists the four faults found.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - One shared trip-point replica leaves about 5 mV sigma of e in 2 kHz
+       mode, because the trip points of two amplifiers differ by 2.9 mV.
+     - serious
+     - Each midpoint follows its own amplifier, for example a hold capacitor
+       sampled in phi1.
+     - Later: e_offset and the offset of D.
+   * - C2
+     - A midpoint held above every summing node draws the outer device's
+       leak into whatever holds it.
+     - serious
+     - The outer device at least the inner device's W/L, and the hold sized
+       for the summed leak.
+     - Later: the held-stage DC run.
+   * - C3
+     - 2000 iterations a clock left the clock generator about 100.
+     - serious
+     - The budget is 3000 iterations a clock, and a hold that ends phi2 once
+       both comparators have decided is preferred.
+     - Now: the figure is printed; the generator takes about 1800 a clock
+       above bench phases, so the budget is missed and pending.
+   * - C4
+     - An RC into a Schmitt trigger had already failed here.
+     - serious
+     - Every gate input in clock_phases sees an edge of a few nanoseconds,
+       the gaps included.
+     - Now: the new clock_phases and the clock bench.

@@ -31,11 +31,27 @@ the 2 kHz mode was not run at two phases.
 2. Channel at tighter tolerances
 --------------------------------
 
-Not run yet: the channel does not complete at reltol 1e-4 (see the failure
-note on whole-circuit transients), so there is no run whose decisions could
-be compared.
+The channel bench was run outside CI at tt with reltol 2e-5 (the sign-off
+options use 1e-4), everything else as committed at the time, and its
+per-clock trace was set against the sign-off run at tt. All 192 pairs of
+decisions are equal, and so is every code. The table gives the figures.
+
+================================  ============  =============
+Figure                            reltol 1e-4   reltol 2e-5
+================================  ============  =============
+itd_err_us                        0.185         0.185
+final_code                        92            92
+smallest settled e (mV)           0.044         0.044
+largest difference of e (uV)      7.4 (all 192 clocks), 4.0 (last 64)
+iterations a clock                3456          5747
+================================  ============  =============
+
+The reltol 1e-4 run predates the step-shortening sources of frame.spice,
+which the reltol 2e-5 run has. A run at reltol 5e-5 stopped at clock 136
+with "timestep too small" at a clk edge, and one at 3e-5 stopped at the first
+clk fall (see the failure note on whole-circuit transients).
 
 3. Channel with a DC difference between the microphones
 -------------------------------------------------------
 
-Not run yet, for the same reason.
+Not run yet.
