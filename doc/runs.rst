@@ -1,7 +1,7 @@
 Palvane runs outside CI
 =======================
 
-These runs were made once by hand, outside CI, and are recorded here with
+These runs were made once, outside CI, and are recorded here with
 their settings. Each names its bench, corner and netlist. Every netlist is the
 schematic.
 
@@ -31,25 +31,25 @@ the 2 kHz mode was not run at two phases.
 2. Channel at tighter tolerances
 --------------------------------
 
-The channel bench was run outside CI at tt with reltol 2e-5 (the sign-off
-options use 1e-4), everything else as committed at the time, and its
-per-clock trace was set against the sign-off run at tt. All 192 pairs of
+The committed channel deck was run at tt outside signoff, once with its own
+options (reltol 1e-4, chgtol 1e-15) and once with reltol 2e-5 and the
+default chgtol, and the two per-clock traces were compared. All 192 pairs of
 decisions are equal, and so is every code. The table gives the figures.
 
-================================  ============  =============
-Figure                            reltol 1e-4   reltol 2e-5
-================================  ============  =============
-itd_err_us                        0.185         0.185
-final_code                        92            92
-smallest settled e (mV)           0.044         0.044
-largest difference of e (uV)      7.4 (all 192 clocks), 4.0 (last 64)
-iterations a clock                3456          5747
-================================  ============  =============
+================================  ===========================  ============
+Figure                            reltol 1e-4, chgtol 1e-15    reltol 2e-5
+================================  ===========================  ============
+itd_err_us                        0.185                        0.185
+final_code                        92                           92
+smallest settled e (mV)           0.045                        0.044
+iterations a clock                5879                         5747
+================================  ===========================  ============
 
-The reltol 1e-4 run predates the step-shortening sources of frame.spice,
-which the reltol 2e-5 run has. A run at reltol 5e-5 stopped at clock 136
-with "timestep too small" at a clk edge, and one at 3e-5 stopped at the first
-clk fall (see the failure note on whole-circuit transients).
+The two traces of e differ by at most 5.2 uV over the 192 clocks, inside the
+10 uV to which the channel must resolve e. Two other tries at tighter
+tolerances stopped with "timestep too small" at a clk edge, at reltol 5e-5
+in clock 136 and at reltol 3e-5 at the first clk fall (see the failure note
+on whole-circuit transients).
 
 3. Channel with a DC difference between the microphones
 -------------------------------------------------------

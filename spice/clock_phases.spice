@@ -16,10 +16,10 @@ xi2n ck     ckb   vss vss sg13_lv_nmos w=0.5u  l=0.13u
 * Hold chain
 * ------------------------------------------------------------------------------
 
-* Eight long-channel inverters give about 21 ns. A long inverter loaded by
-* the next one has its delay set by L squared and not by the corner, and
-* every input still sees an edge of 2 ns to 5 ns. The comparators decide
-* 10 uV in 7 ns at ss_cold, so phi2 is held about three times that after
+* Eight long-channel inverters give about 20 ns. A long inverter loaded by
+* the next one has its delay set by L squared and hardly by the corner, and
+* every input still sees an edge of 2 ns to 6 ns. The comparators decide
+* 10 uV in 6.6 ns at ss_cold, so phi2 is held over three times that after
 * the strobe. A slow RC ramp here stopped whole-circuit runs.
 xh1p h1     ck    vdd vdd sg13_lv_pmos w=0.3u  l=2.5u   ; about 2.6 ns a stage
 xh1n h1     ck    vss vss sg13_lv_nmos w=0.15u l=2.5u

@@ -39,3 +39,22 @@ Second cause: a long step onto a clk edge
    Fix: frame.spice carries three unloaded sources with corners 1 us, 100 ns
    and 10 ns ahead of every clk edge, so ngspice shortens its step before
    each edge. This adds about 25 time points a clock.
+
+Third cause: a NaN step that no shorter step recovers from
+   With both fixes above, one run in a few still stopped at a random clk
+   edge: the channel at tt at clock 34, 30 ns after a clk fall, and the
+   clock deck at ss_cold once. The devices' own figures after the stop were
+   NaN everywhere. ngspice's OSDI interface (read in its public source)
+   evaluates each retry at the solution vector that the failed attempt left
+   behind, where its built-in devices use a predictor from the accepted
+   points, so once one attempt turns the solution to NaN every shorter step
+   starts from NaN. Which device produced the first NaN was not found. The
+   default chgtol of 1e-14 C leaves the truncation error of every node below
+   about 10 fF unchecked, and clock_phases, the comparators and the gate
+   stacks have many such nodes.
+
+   Fix: the channel deck sets chgtol to 1e-15. With it the channel ran all
+   192 clocks at tt, ss_cold and ff_hot, where without it one corner of three
+   stopped in each of two tries. It costs about 1.5 times the iterations (5500
+   to 6000 a clock), so the channel's iteration budget of 3000 is missed and
+   stands in the pending list.

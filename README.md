@@ -29,13 +29,18 @@ The datasheet is `doc/datasheet.rst`, the review of the plan
 
 The table gives each figure with the bench, corner and netlist that made it.
 Every netlist is the schematic; the drawn core does not exist yet. The
-figures come from `signoff sim` runs of each bench at each corner on the
-committed netlists, and a whole `signoff run` from a clean clone reproduced
-them and ended SIGNOFF OPEN. Rows that are not met or not built stand in
-`signoff/pending`, which sign-off prints with their reasons.
+figures come from the whole `signoff run` of a clean clone, which ended
+SIGNOFF OPEN. Rows that are not met or not built stand in `signoff/pending`,
+which sign-off prints with their reasons.
 
 | Figure | Limit | Result | Bench, corner, netlist |
 |---|---|---|---|
+| ITD error after convergence | at most 0.5 us | 0.185 us (code 92 against 104) | channel, tt, schematic |
+| ITD error after convergence, slow and fast corners | at most 0.5 us (project row) | 0.003 / 0.185 us | channel, ss_cold / ff_hot, schematic |
+| Logic slips of the channel | at most 0 (project row) | 0 / 0 / 0 | channel, tt / ss_cold / ff_hot, schematic |
+| Newton iterations a clock of the channel | at most 3000 (project row) | 5879 / 5993 / 5542 | channel, tt / ss_cold / ff_hot, schematic; not met |
+| phi2 hold over a comparator's decision time for 10 uV | at least 3 (project row) | 3.68 / 3.25 / 3.94 | clock, tt / ss_cold / ff_hot, schematic |
+| Non-overlap gap of phi1 and phi2 | at least 3 ns (project row) | 4.08 / 5.12 / 3.65 ns | clock, tt / ss_cold / ff_hot, schematic |
 | xi10 input noise, 100 Hz to 1 kHz, 16 kHz (estimate) | at most 100 uVrms | 49.8 / 54.8 / 52.2 uVrms | noise, tt / ss_cold / ff_hot, schematic |
 | Common-mode leakthrough, 10 mismatch samples | at most -40 dB | -70.6 / -70.1 / -62.9 dB worst | cmleak, tt / ss_cold / ff_hot, both modes, schematic |
 | Gradient gain error | at most 2 % | 0.43 / 0.45 / 0.94 % worst | gain, tt / ss_cold / ff_hot, both modes, schematic |
@@ -44,9 +49,14 @@ them and ended SIGNOFF OPEN. Rows that are not met or not built stand in
 | Phase margin, both amplifiers | at least 60 deg | 87.4 deg worst | stability, all corners, both modes, schematic |
 | Open-loop gain over the output swing | at least 72 dB (project row) | 55.5 dB worst, 62.5 dB at mid-rail (tt) | stability, all corners, schematic; not met |
 | Offset of e, 10 mismatch samples | at most 2 mV (project row) | 1.02 / 0.58 / 42.1 mV worst | cmleak, tt / ss_cold / ff_hot, schematic; not met at ff_hot |
-| Power at 16 kHz | at most 10 uW | 7.50 uW | power, tt, schematic and gate-level logic |
+| Power at 16 kHz | at most 10 uW | 7.47 uW | power, tt, schematic and gate-level logic |
 | Power at 2 kHz | at most 3 uW | 6.58 uW | power, tt, schematic and gate-level logic; not met |
-| ITD error after convergence | at most 0.5 us | not measured | channel, tt, schematic; the run does not complete |
+
+At tt and ff_hot the code dithers between 87 and 95 over the last 64 clocks,
+one DAC level below the true delay. A line fitted to e against D over those
+clocks at tt crosses D = 0 at e = 0.73 mV, an offset of the error path that
+flips the decisions where the residue of half a DAC step is smaller. At
+ss_cold the code dithers between 103 and 105.
 
 ## Tools
 
@@ -61,7 +71,7 @@ everything that failed is on the pending list.
 Both work on a fresh machine with nothing built before.
 
 ```
-make channel   # the whole channel at tt on transistors: code trace and figures
+make channel   # the whole channel at tt on transistors: code trace and figures (about 70 minutes)
 make check     # build, Tcl and Icarus tests, then signoff run on signoff/palvane.toml
 ```
 
