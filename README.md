@@ -29,9 +29,13 @@ The datasheet is `doc/datasheet.rst`, the review of the plan
 
 The table gives each figure with the bench, corner and netlist that made it.
 Every netlist is the schematic; the drawn core does not exist yet. The
-figures come from the whole `signoff run` of a clean clone, which ended
-SIGNOFF OPEN. Rows that are not met or not built stand in `signoff/pending`,
-which sign-off prints with their reasons.
+figures come from one whole `signoff run` of a clean clone (through
+`.ci/run`, 77 minutes). That run ended SIGNOFF FAIL on one item only: the
+pending row of the stretch row model_itd, which gates nothing, so sign-off
+asked for the row to go. The row was removed afterwards and the run was not
+repeated; every other miss was on the pending list. Rows that are not met
+or not built stand in `signoff/pending`, which sign-off prints with their
+reasons.
 
 | Figure | Limit | Result | Bench, corner, netlist |
 |---|---|---|---|
@@ -43,7 +47,7 @@ which sign-off prints with their reasons.
 | Non-overlap gap of phi1 and phi2 | at least 3 ns (project row) | 4.08 / 5.12 / 3.65 ns | clock, tt / ss_cold / ff_hot, schematic |
 | xi10 input noise, 100 Hz to 1 kHz, 16 kHz (estimate) | at most 100 uVrms | 49.8 / 54.8 / 52.2 uVrms | noise, tt / ss_cold / ff_hot, schematic |
 | Common-mode leakthrough, 10 mismatch samples | at most -40 dB | -70.6 / -70.1 / -62.9 dB worst | cmleak, tt / ss_cold / ff_hot, both modes, schematic |
-| Gradient gain error | at most 2 % | 0.43 / 0.45 / 0.94 % worst | gain, tt / ss_cold / ff_hot, both modes, schematic |
+| Gradient gain error | at most 2 % | 0.43 / 0.44 / 1.08 % worst | gain, tt / ss_cold / ff_hot, both modes, schematic |
 | Settling at the strobe, xi10 | at most 0.1 % | 0.052 % (16 kHz), 0.012 % (2 kHz) | settle, ss_cold, schematic |
 | Settling at the strobe, derivative | at most 0.1 % | 0.040 % (16 kHz), 0.003 % (2 kHz) | settle, ss_cold, schematic |
 | Phase margin, both amplifiers | at least 60 deg | 87.4 deg worst | stability, all corners, both modes, schematic |
