@@ -51,7 +51,7 @@ reasons.
 | Settling at the strobe, xi10 | at most 0.1 % | 0.052 % (16 kHz), 0.012 % (2 kHz) | settle, ss_cold, schematic |
 | Settling at the strobe, derivative | at most 0.1 % | 0.040 % (16 kHz), 0.003 % (2 kHz) | settle, ss_cold, schematic |
 | Phase margin, both amplifiers | at least 60 deg | 87.4 deg worst | stability, all corners, both modes, schematic |
-| Open-loop gain over the output swing | at least 72 dB (project row) | 55.5 dB worst, 62.5 dB at mid-rail (tt) | stability, all corners, schematic; not met |
+| Open-loop gain over the output swing | at least 72 dB (project row) | 55.5 dB worst, 62.3 dB at mid-rail (tt, 16 kHz) | stability, all corners, schematic; not met |
 | Offset of e, 10 mismatch samples | at most 2 mV (project row) | 1.02 / 0.58 / 42.1 mV worst | cmleak, tt / ss_cold / ff_hot, schematic; not met at ff_hot |
 | Power at 16 kHz | at most 10 uW | 7.47 uW | power, tt, schematic and gate-level logic |
 | Power at 2 kHz | at most 3 uW | 6.58 uW | power, tt, schematic and gate-level logic; not met |
