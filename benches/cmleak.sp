@@ -3,13 +3,10 @@ Palvane cmleak: common-mode leakthrough into xi10
 * cmleak.sp
 * Common-mode tone, then differential tone, at fs/16
 * ------------------------------------------------------------------------------
-* The gradient stage runs on its own, with bench phases, its bias and
-* reference, and the DAC at code zero (every plate on vref). 100 fF a side
-* stands in for the error comparator, the middle of its input capacitance
-* after a decision (105 fF to 210 fF); with the comparator itself the
-* transient stops now and then with "timestep too small". The differential
-* tone is 10 mV a side (e = 200 mV), inside the 250 mV full scale, so the
-* leak is taken per volt of input.
+* Both stages run with bench phases, their bias and reference, and the DAC at
+* code zero (every plate on vref), each output pair loaded by its comparator.
+* The differential tone is 10 mV a side (e = 200 mV), inside the 250 mV full
+* scale, so the leak is taken per volt of input.
 
 .param slow = 1
 .include $ROOT/benches/phases.spice
@@ -19,9 +16,12 @@ Palvane cmleak: common-mode leakthrough into xi10
 .param acm = 0.1
 .param adiff = 0.01
 .param nsettle = 4
-.param nfit = 64
-.param tswitch = {(nsettle + nfit) * tclk}
+.param nfit = 32
+.param tswitch = {(nsettle + nfit + 0.5) * tclk}
 .param tstop = {(2*nsettle + 2*nfit + 1) * tclk}
+
+* The tones change over mid-phase, half a clock from any strobe, because the
+* step lands between two time points and would blur the strobe next to it.
 
 bcm    cm    0 v = {acm} * sin(2*pi*{ftone}*time + {phase_deg}*pi/180) * (time < {tswitch} ? 1 : 0)
 bdf    df    0 v = {adiff} * sin(2*pi*{ftone}*time + {phase_deg}*pi/180) * (time < {tswitch} ? 0 : 1)
@@ -35,16 +35,18 @@ xref   vdd 0 vref reference_divider
 xdut   micp micn vref phi1 phi1b phi1e phi1eb phi2 phi2b
 +      vref vref vref vref vref vref vref vref vref vref vref vref vref vref
 +      outp outn vbp vcp vcn vdd 0 xi10_stage
-xlcp   outp 0 cap_cmim w=8.1u l=8.1u
-xlcn   outn 0 cap_cmim w=8.1u l=8.1u
+xderiv micp micn vref fs16k phi1 phi1b phi1e phi1eb phi2 phi2b
++      dout ddum vbp vcp vcn vdd 0 xi00_derivative
+xcmpe  outp outn strobe err_pos vdd 0 comparator
+xcmpd  ddum dout strobe ddt_pos vdd 0 comparator
 
 .tran 1u {tstop}
 
 .control
 set wr_singlescale
 set wr_vecnames
-save v(outp) v(outn) v(strobe) v(vref)
+save v(outp) v(outn) v(dout) v(ddum) v(strobe) v(vref) v(xdut.midp) v(xdut.sump) v(xdut.midn) v(xdut.sumn) v(xderiv.midd) v(xderiv.sumd) v(xderiv.midm) v(xderiv.summ)
 run
-wrdata cmleak.dat v(outp) v(outn) v(strobe) v(vref)
+wrdata cmleak.dat v(outp) v(outn) v(dout) v(ddum) v(strobe) v(vref) v(xdut.midp) v(xdut.sump) v(xdut.midn) v(xdut.sumn) v(xderiv.midd) v(xderiv.sumd) v(xderiv.midm) v(xderiv.summ)
 .endc
 .end

@@ -14,20 +14,26 @@ set ftone  [expr {1.0 / (16 * $tclk)}]
 set acm    0.1
 set adiff  0.02
 set nsettle 4
-set nfit   64
-set tswitch [expr {($nsettle + $nfit) * $tclk}]
+set nfit   32
+set tswitch [expr {($nsettle + $nfit + 0.5) * $tclk}]
 
 set data [meas::read_table [file join $dir cmleak.dat]]
-set samples [bench::strobe_samples $data $vdd v(strobe) {v(outp) v(outn) v(vref)}]
+set columns {v(outp) v(outn) v(vref) v(ddum) v(dout)
+    v(xdut.midp) v(xdut.sump) v(xdut.midn) v(xdut.sumn)
+    v(xderiv.midd) v(xderiv.sumd) v(xderiv.midm) v(xderiv.summ)}
+set samples [bench::strobe_samples $data $vdd v(strobe) $columns]
 
-# strobe time, e and each output's excursion from vref, within a window
+# strobe time, e, each output's excursion from vref, D, and each midpoint
+# less its summing node, within a window
 proc window {from to} {
     global samples
     set window {}
     foreach sample $samples {
-        lassign $sample ts outp outn vref
+        lassign $sample ts outp outn vref ddum dout midp sump midn sumn midd sumd midm summ
         if {$ts > $from && $ts <= $to} {
-            lappend window [list $ts [expr {$outp - $outn}] [expr {$outp - $vref}] [expr {$outn - $vref}]]
+            lappend window [list $ts [expr {$outp - $outn}] [expr {$outp - $vref}] [expr {$outn - $vref}] \
+                [expr {$ddum - $dout}] [expr {$midp - $sump}] [expr {$midn - $sumn}] \
+                [expr {$midd - $sumd}] [expr {$midm - $summ}]]
         }
     }
     return $window
@@ -55,6 +61,17 @@ meas::figure leak_db [expr {20.0 * log10($gain_cm / $gain_df)}]
 # offset of e, which sets a dead band of the ITD loop
 set offsets [list [dict get $fit_cm offset] [dict get $fit_df offset]]
 meas::figure e_offset_mv [expr {1e3 * abs([meas::worst $offsets])}]
+
+# offset of D, from the differential window, where the common mode is
+# constant; in the common-mode window D swings past its range at 16 kHz
+set d_df [lmap row $df {lindex $row 4}]
+meas::figure d_offset_mv [expr {1e3 * abs([meas::mean $d_df])}]
+
+# each T-switch midpoint less its summing node at the end of phi2
+foreach amplifier {xi10_p xi10_n ddt ddt_dummy} column {5 6 7 8} {
+    set difference [lmap row [concat $cm $df] {lindex $row $column}]
+    meas::figure mid_${amplifier}_mv [expr {1e3 * [meas::worst $difference]}]
+}
 
 # largest excursion of each output from vref at the strobes of both windows
 foreach side {outp outn} column {2 3} {

@@ -4,9 +4,10 @@ Palvane settle: full-scale steps with the DAC at full code
 * Differential then common-mode step, every phase stretched four times
 * ------------------------------------------------------------------------------
 * Both stages, the DAC switches at full positive code, bias and reference
-* run with bench phases four times slower than the mode's clock, and 100 fF
-* on each output stands in for the comparators, as in the cmleak bench. The output half a normal period into phi2 is what the strobe would
-* see; the output at the end of the stretched phi2 is the settled value.
+* run with bench phases four times slower than the mode's clock, each output
+* pair loaded by its comparator. The output half a normal period into phi2 is
+* what the strobe would see, and the output at the end of the stretched phi2
+* is the settled value.
 
 .param slow = 4
 .include $ROOT/benches/phases.spice
@@ -49,10 +50,8 @@ xderiv micp micn vref fs16k phi1 phi1b phi1e phi1eb phi2 phi2b
 xdac   sgn m0 m1 m2 m3 m4 m5 m6 phi2 phi2b dout ddum vref
 +      dacp0 dacp1 dacp2 dacp3 dacp4 dacp5 dacp6
 +      dacn0 dacn1 dacn2 dacn3 dacn4 dacn5 dacn6 vdd 0 dac_switches
-xlcp   outp 0 cap_cmim w=8.1u l=8.1u
-xlcn   outn 0 cap_cmim w=8.1u l=8.1u
-xlcd   dout 0 cap_cmim w=8.1u l=8.1u
-xlcm   ddum 0 cap_cmim w=8.1u l=8.1u
+xcmpe  outp outn strobe err_pos vdd 0 comparator
+xcmpd  ddum dout strobe ddt_pos vdd 0 comparator
 
 .tran 0.2u {tstop}
 

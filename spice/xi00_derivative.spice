@@ -41,20 +41,23 @@ xfbd1p fbd   phi1b  vref  vdd sg13_lv_pmos w=1u   l=0.13u
 xfbd2n fbd   phi2   dout  vss sg13_lv_nmos w=0.5u l=0.13u
 xfbd2p fbd   phi2b  dout  vdd sg13_lv_pmos w=1u   l=0.13u
 
-xrsd1  dout  phi1e  midd  vss sg13_lv_nmos w=0.3u  l=0.13u
-xrsd2  midd  phi1e  sumd  vss sg13_lv_nmos w=0.15u l=1u
-xrsd3  midd  phi1eb vref  vss sg13_lv_nmos w=0.3u  l=0.13u
+xrsd1  dout  phi1e  midd  vss sg13_lv_nmos w=0.15u l=0.13u
+xrsd2  midd  phi1e  sumd  vss sg13_lv_nmos w=0.15u l=0.13u
+xchd   midd  vss    cap_cmim w=25.7u l=25.7u
 
 xampd  sumd  dout  vbp vcp vcn vdd vss cascode_inverter
 
 * ------------------------------------------------------------------------------
-* dummy side: same capacitors and switches, inputs on vref
+* dummy side: same capacitors and switches, inputs on a quiet node
 * ------------------------------------------------------------------------------
 
-xcm0p  summ  vref  cap_cmim w=5.23u l=5.23u
-xcm0n  summ  vref  cap_cmim w=5.23u l=5.23u
-xcmsp  summ  vref  cap_cmim w=5.23u l=5.23u m=7
-xcmsn  summ  vref  cap_cmim w=5.23u l=5.23u m=7
+* C1d plates on vss, not vref. At 16 kHz vref still settles from each phase's
+* kick at the strobe (0.9 mV apart at the two sampling instants), and the
+* dummy turned that into 6 mV of offset in D.
+xcm0p  summ  vss   cap_cmim w=5.23u l=5.23u
+xcm0n  summ  vss   cap_cmim w=5.23u l=5.23u
+xcmsp  summ  vss   cap_cmim w=5.23u l=5.23u m=7
+xcmsn  summ  vss   cap_cmim w=5.23u l=5.23u m=7
 
 xc2m   summ  fbm   cap_cmim w=1.15u l=1.15u m=46
 
@@ -63,9 +66,9 @@ xfbm1p fbm   phi1b  vref  vdd sg13_lv_pmos w=1u   l=0.13u
 xfbm2n fbm   phi2   ddum  vss sg13_lv_nmos w=0.5u l=0.13u
 xfbm2p fbm   phi2b  ddum  vdd sg13_lv_pmos w=1u   l=0.13u
 
-xrsm1  ddum  phi1e  midm  vss sg13_lv_nmos w=0.3u  l=0.13u
-xrsm2  midm  phi1e  summ  vss sg13_lv_nmos w=0.15u l=1u
-xrsm3  midm  phi1eb vref  vss sg13_lv_nmos w=0.3u  l=0.13u
+xrsm1  ddum  phi1e  midm  vss sg13_lv_nmos w=0.15u l=0.13u
+xrsm2  midm  phi1e  summ  vss sg13_lv_nmos w=0.15u l=0.13u
+xchm   midm  vss    cap_cmim w=25.7u l=25.7u
 
 xampm  summ  ddum  vbp vcp vcn vdd vss cascode_inverter
 

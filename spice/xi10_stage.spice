@@ -32,11 +32,14 @@ xfbp2n fbp   phi2   outp  vss sg13_lv_nmos w=0.5u l=0.13u
 xfbp2p fbp   phi2b  outp  vdd sg13_lv_pmos w=1u   l=0.13u
 
 * reset T-switch
-* the long inner device sits at the summing node; while open its midpoint is
-* held at vref, so its leak is a constant current and not a conductance
-xrsp1  outp  phi1e  midp  vss sg13_lv_nmos w=0.3u  l=0.13u
-xrsp2  midp  phi1e  sump  vss sg13_lv_nmos w=0.15u l=1u
-xrsp3  midp  phi1eb vref  vss sg13_lv_nmos w=0.3u  l=0.13u
+* The midpoint holds this amplifier's own trip point on xchp through phi2, so
+* the inner device has almost no voltage across it. Short devices leak least
+* at ff_hot (halo), and the outer one's 4 pA moves the hold about 1 mV in a
+* 2 kHz phase. Through the outer device the hold sits on the output, its pole
+* far above the reset loop's crossover.
+xrsp1  outp  phi1e  midp  vss sg13_lv_nmos w=0.15u l=0.13u
+xrsp2  midp  phi1e  sump  vss sg13_lv_nmos w=0.15u l=0.13u
+xchp   midp  vss    cap_cmim w=25.7u l=25.7u
 
 * DAC array, bit k = 2^k units of 1.15 um square
 * m keeps each unit's perimeter, so the binary ratios are exact
@@ -75,9 +78,9 @@ xfbn1p fbn   phi1b  vref  vdd sg13_lv_pmos w=1u   l=0.13u
 xfbn2n fbn   phi2   outn  vss sg13_lv_nmos w=0.5u l=0.13u
 xfbn2p fbn   phi2b  outn  vdd sg13_lv_pmos w=1u   l=0.13u
 
-xrsn1  outn  phi1e  midn  vss sg13_lv_nmos w=0.3u  l=0.13u
-xrsn2  midn  phi1e  sumn  vss sg13_lv_nmos w=0.15u l=1u
-xrsn3  midn  phi1eb vref  vss sg13_lv_nmos w=0.3u  l=0.13u
+xrsn1  outn  phi1e  midn  vss sg13_lv_nmos w=0.15u l=0.13u
+xrsn2  midn  phi1e  sumn  vss sg13_lv_nmos w=0.15u l=0.13u
+xchn   midn  vss    cap_cmim w=25.7u l=25.7u
 
 xdn0   sumn dacn0 cap_cmim w=1.15u l=1.15u m=1
 xdn1   sumn dacn1 cap_cmim w=1.15u l=1.15u m=2
