@@ -15,13 +15,14 @@ VVP         ?= vvp
 YOSYS       ?= yosys
 TCLSH       ?= tclsh
 NGSPICE     ?= ngspice
+PYTHON_EXE  ?= python3
 
 # ngspice runs outside the work tree
 SIM_DIR     ?= /tmp/palvane-logic
 
 LOGIC_BUILD := build/logic
 
-.PHONY: all test check tcl-test rtl-test synth gates-test cosim channel signoff
+.PHONY: all test check tcl-test rtl-test synth gates-test cosim channel signoff layout layout-plot
 
 all: synth cosim $(LOGIC_BUILD)/stdcells.spice
 
@@ -113,12 +114,24 @@ $(LOGIC_BUILD)/stdcells.spice: | $(LOGIC_BUILD)
 	    '.include $(STDCELL_SPI)' > $@
 
 # ----------------------------------------------------------------------------
+# Drawn xi10 core
+# ----------------------------------------------------------------------------
+
+# Always redrawn, since a planted fault patches the script in a copy.
+layout:
+	$(PYTHON_EXE) layout/xi10_stage.py build/layout/xi10_stage.gds
+
+layout-plot: layout
+	$(PYTHON_EXE) layout/plot.py build/layout/xi10_stage.gds doc/layout_xi10_stage.png
+
+# ----------------------------------------------------------------------------
 # Sign-off and the channel at the typical corner
 # ----------------------------------------------------------------------------
 
-signoff: all
+signoff: all layout
+	signoff run signoff/xi10_stage.toml
 	signoff run signoff/palvane.toml
 
-channel: all
+channel: all layout
 	signoff sim signoff/palvane.toml channel --corner tt
 	grep -E '^clock ' build/signoff/palvane.sim.channel/spec/channel/tt/command.log

@@ -38,3 +38,36 @@ if {[llength $x] < 10} {
 set gain [dict get [meas::line_fit $x $y] slope]
 meas::figure xi10_gain $gain
 meas::figure xi10_err_pct [expr {100.0 * abs($gain / $ideal - 1.0)}]
+
+# extracted coupling of each side, from the netlist that the run simulated
+set handle [open [file join $dir cells.spice]]
+set lines [split [read $handle] \n]
+close $handle
+
+set inside 0
+set extracted 0
+set coupling [dict create p 0.0 n 0.0]
+foreach line $lines {
+    if {[regexp {^\*\s+xi10_stage, extracted by} $line]} {
+        set extracted 1
+    }
+    if {[regexp -nocase {^\.subckt\s+xi10_stage\s} $line]} {
+        set inside 1
+    } elseif {[regexp -nocase {^\.ends} $line]} {
+        set inside 0
+    }
+    if {!$inside || ![regexp {^Cw\S*\s+(\S+)\s+(\S+)\s+(\S+)\s*$} $line -> a b value]} {
+        continue
+    }
+    foreach side {p n} {
+        if {[lsort [list $a $b]] eq [lsort [list sum$side out$side]]} {
+            dict set coupling $side [expr {[dict get $coupling $side] + $value}]
+        }
+    }
+}
+if {!$extracted} {
+    error "gain: cells.spice holds no extracted xi10_stage"
+}
+
+meas::figure sump_outp_ff [expr {[dict get $coupling p] * 1e15}]
+meas::figure sumn_outn_ff [expr {[dict get $coupling n] * 1e15}]

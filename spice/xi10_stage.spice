@@ -53,10 +53,6 @@ xdp6   sump dacp6 cap_cmim w=1.15u l=1.15u m=64
 
 xampp  sump outp vbp vcp vcn vdd vss cascode_inverter
 
-* wire loads
-xwsp   sump vss cparasitic c=4f
-xwop   outp vss cparasitic c=10f
-
 * ------------------------------------------------------------------------------
 * n side: samples x- in phi1, x+ in phi2
 * ------------------------------------------------------------------------------
@@ -91,8 +87,5 @@ xdn5   sumn dacn5 cap_cmim w=1.15u l=1.15u m=32
 xdn6   sumn dacn6 cap_cmim w=1.15u l=1.15u m=64
 
 xampn  sumn outn vbp vcp vcn vdd vss cascode_inverter
-
-xwsn   sumn vss cparasitic c=4f
-xwon   outn vss cparasitic c=10f
 
 .ends xi10_stage

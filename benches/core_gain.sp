@@ -1,0 +1,43 @@
+Palvane core_gain: drawn xi10 gradient gain against 2 C1/C2
+* ------------------------------------------------------------------------------
+* core_gain.sp
+* Slow differential ramp through the drawn gradient stage
+* ------------------------------------------------------------------------------
+* The ramp of the gain bench, on the extracted stage. Bias, reference and the
+* error comparator that loads the outputs come from their schematics, and the
+* DAC sits at code zero (every plate on vref). benches/gain.tcl takes the
+* gain from gain.dat and the coupling from the extracted netlist.
+
+.param slow = 1
+.include $ROOT/benches/phases.spice
+.include $ROOT/spice/bias_mirror.spice
+.include $ROOT/spice/reference_divider.spice
+.include $ROOT/spice/comparator.spice
+
+* ramp of x+ - x- from -20 mV to +20 mV over 24 clocks, common mode held
+.param nclk = 24
+.param tramp = {nclk*tclk}
+.param tstop = {(nclk + 2)*tclk}
+vdp    dp    0 pwl(0 -10m {tclk} -10m {tclk+tramp} 10m)
+bmp    mps   0 v = {vmid} + v(dp)
+bmn    mns   0 v = {vmid} - v(dp)
+rmp    mps   micp 1k
+rmn    mns   micn 1k
+
+xbias  ibias fs16k vbp vcp vcn vdd 0 bias_mirror
+xref   vdd 0 vref reference_divider
+xdut   micp micn vref phi1 phi1b phi1e phi1eb phi2 phi2b
++      vref vref vref vref vref vref vref vref vref vref vref vref vref vref
++      outp outn vbp vcp vcn vdd 0 xi10_stage
+xcmpe  outp outn strobe err_pos vdd 0 comparator
+
+.tran 1u {tstop}
+
+.control
+set wr_singlescale
+set wr_vecnames
+save v(outp) v(outn) v(strobe) v(micp) v(micn)
+run
+wrdata gain.dat v(outp) v(outn) v(strobe) v(micp) v(micn)
+.endc
+.end
