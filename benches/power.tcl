@@ -1,16 +1,10 @@
 # ------------------------------------------------------------------------------
 # power.tcl
-# Supply power in both modes, summed over three transients
+# Supply power in both modes, summed over four transients
 # ------------------------------------------------------------------------------
 # The supply currents of the parts add, so each part runs in its own
-# transient: the signal path with bias and reference on bench phases, both
-# comparators deciding every clock on the bench strobe, and clock_phases from
-# CLK with its phase lines loaded, each averaged over clocks 2 to 6 of the
-# mode. The IBIAS source hangs on vdd, so
-# its 100 nA is counted. The synthesised logic runs as kit cells at 20 MHz
-# with 0.2 ns steps, because the kit's flip-flops latch wrongly or stop the
-# run at longer steps; its energy per clock and its leakage give its power
-# at the mode's clock.
+# transient at the mode's clock. The IBIAS source hangs on vdd, so its
+# 100 nA is counted once, in the core.
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root scripts meas.tcl]
@@ -37,9 +31,14 @@ proc header {fs_khz} {
 "
 }
 
+proc clock_period {fs_khz} {
+    expr {$fs_khz > 8 ? 62.5e-6 : 500e-6}
+}
+
+# Average over clocks 2 to 6, after the analog start-up.
 proc measure {name deck fs_khz} {
     global dir
-    set tclk [expr {$fs_khz > 8 ? 62.5e-6 : 500e-6}]
+    set tclk [clock_period $fs_khz]
     append deck "
 .tran 1u [format %.9g [expr {6 * $tclk + 1e-6}]]
 .control
@@ -55,52 +54,92 @@ echo \"p_uw = \$&p_uw\"
     bench::value [bench::ngspice $dir ${name}_$fs_khz $deck] p_uw
 }
 
-# Four clocks at 20 MHz from 250 ns, then the clock held low for the leakage.
-proc logic_clock {} {
-    set points {0 0}
-    for {set clock 0} {$clock < 4} {incr clock} {
-        set rise [expr {250 + 50 * $clock}]
-        lappend points ${rise}n 0 [expr {$rise + 10}]n {{vdd}} [expr {$rise + 25}]n {{vdd}} [expr {$rise + 35}]n 0
+# ------------------------------------------------------------------------------
+# Logic stimulus
+# ------------------------------------------------------------------------------
+
+# PWL points of a 10 ns edge pattern. edges is a list of start times and
+# levels (0 or 1), starting from level first.
+proc pwl_points {first edges} {
+    set level [expr {$first ? "{vdd}" : 0}]
+    set points [list 0 $level]
+    foreach {start high} $edges {
+        lappend points [format %.9g $start] $level
+        set level [expr {$high ? "{vdd}" : 0}]
+        lappend points [format %.9g [expr {$start + 10e-9}]] $level
     }
     join $points { }
 }
 
-# Energy per clock and leakage; the mode only sets how often it clocks.
-proc logic_energy {deck} {
-    global dir
-    append deck "
-.tran 0.2n 1.2u 0 0.2n
-.control
-save i(vdd) v(vdd)
-run
-let supply = -v(vdd) * i(vdd)
-meas tran energy integ supply from=250n to=450n
-meas tran leak avg supply from=0.8u to=1.2u
-let clock_fj = (energy / 4 - leak * 50e-9) * 1e15
-let leak_nw = leak * 1e9
-echo \"clock_fj = \$&clock_fj\"
-echo \"leak_nw = \$&leak_nw\"
-.endc
-.end
-"
-    set log [bench::ngspice $dir logic $deck]
-    list [bench::value $log clock_fj] [bench::value $log leak_nw]
+# lclk follows phi1, which falls 200 ns after the clk fall and rises 225 ns
+# after the clk rise. The comparators decide on the strobe, 2 ns after the
+# clk rise, so err_pos moves 10 ns after it and is quiet until the next one.
+# The reset is released at a quarter period, as in the channel.
+proc logic_edges {tclk clocks} {
+    set clock {}
+    set error {}
+    for {set k 0} {$k < $clocks} {incr k} {
+        if {$k > 0} {
+            lappend error [expr {$k * $tclk + 10e-9}] [expr {$k % 2}]
+            lappend clock [expr {$k * $tclk + 225e-9}] 1
+        }
+        lappend clock [expr {($k + 0.5) * $tclk + 200e-9}] 0
+    }
+    dict create lclk $clock err_pos $error rst_n [list [expr {$tclk / 4}] 1]
 }
 
-set logic "[header 16]
+# Corners 1 us, 100 ns and 10 ns ahead of every edge, for an unloaded
+# source. The kit flip-flops stopped with "timestep too small" when an edge
+# came straight after a long step.
+proc lead_points {edges} {
+    set corners {}
+    dict for {name times} $edges {
+        foreach {start high} $times {
+            foreach ahead {1e-6 100e-9 10e-9} {
+                if {$start - $ahead > 0} {
+                    lappend corners [format %.9g [expr {$start - $ahead}]]
+                }
+            }
+        }
+    }
+    set points {0 0}
+    set level 0
+    foreach time [lsort -real -unique $corners] {
+        set level [expr {1 - $level}]
+        lappend points $time $level
+    }
+    join $points { }
+}
+
+# ------------------------------------------------------------------------------
+# Logic part
+# ------------------------------------------------------------------------------
+
+# The gate netlist is clocked at the mode's rate. err_pos toggles every
+# clock with ddt_pos low, so the counter steps between 0 and -1 and every
+# counter bit changes on every clock. Clocks 1 and 2 hold one step each
+# way, and the static figure is taken over the last quarter period, after
+# the outputs have settled.
+proc logic_power {fs_khz} {
+    global dir root vdd
+    set tclk [clock_period $fs_khz]
+    set edges [logic_edges $tclk 3]
+    set deck "[header $fs_khz]
 rib    ibias vdd 1
 .include [file join $root build logic stdcells.spice]
 .include [file join $root build logic lms_update.spice]
-vlck   lcks  0 pwl([logic_clock])
+vlck   lcks  0 pwl([pwl_points 1 [dict get $edges lclk]])
 rlck   lcks  lclk 100
-vrst   rsts  0 pwl(0 0 60n 0 70n {vdd})
+vrst   rsts  0 pwl([pwl_points 0 [dict get $edges rst_n]])
 rrst   rsts  rst_n 100
-verr   errs  0 pulse(0 {vdd} 75n 10n 10n 90n 200n)
+verr   errs  0 pwl([pwl_points 0 [dict get $edges err_pos]])
 rerr   errs  err_pos 100
 rddt   0     ddt_pos 100
+vlead  lead  0 pwl([lead_points $edges])
 xlogic lclk rst_n err_pos ddt_pos
 +      itd0 itd1 itd2 itd3 itd4 itd5 itd6 itd7 itd8 itd9 itd10 itd11
 +      sgn m0 m1 m2 m3 m4 m5 m6 vdd 0 lms_update_gates
+
 * the DAC switches' input buffers, about 2 fF a pin
 csgn   sgn   0 2f
 cm0    m0    0 2f
@@ -110,10 +149,48 @@ cm3    m3    0 2f
 cm4    m4    0 2f
 cm5    m5    0 2f
 cm6    m6    0 2f
+
+* The default chgtol exceeds the charge on the flip-flops' inner nodes.
+* The run stopped with 'timestep too small' at reset release without this,
+* and at clock edges with 1e-15 or 1e-16.
+.options chgtol=1e-17
+
+.tran [format %.9g [expr {$tclk / 100}]] [format %.9g [expr {3 * $tclk + 1e-6}]]
+.control
+save i(vdd) v(vdd) v(itd0) v(itd11)
+run
+let supply = -v(vdd) * i(vdd)
+meas tran pavg avg supply from=[format %.9g $tclk] to=[format %.9g [expr {3 * $tclk}]]
+meas tran pstatic avg supply from=[format %.9g [expr {2.75 * $tclk}]] to=[format %.9g [expr {3 * $tclk}]]
+meas tran bit0_odd find v(itd0) at=[format %.9g [expr {1.5 * $tclk}]]
+meas tran bit0_even find v(itd0) at=[format %.9g [expr {2.5 * $tclk}]]
+meas tran bit11_odd find v(itd11) at=[format %.9g [expr {1.5 * $tclk}]]
+meas tran bit11_even find v(itd11) at=[format %.9g [expr {2.5 * $tclk}]]
+let p_uw = pavg * 1e6
+let static_nw = pstatic * 1e9
+echo \"p_uw = \$&p_uw\"
+echo \"static_nw = \$&static_nw\"
+echo \"bit0_even = \$&bit0_even\"
+echo \"bit0_odd = \$&bit0_odd\"
+echo \"bit11_even = \$&bit11_even\"
+echo \"bit11_odd = \$&bit11_odd\"
+.endc
+.end
 "
-lassign [logic_energy $logic] clock_fj leak_nw
-meas::figure logic_clock_fj $clock_fj
-meas::figure logic_leak_nw $leak_nw
+    set log [bench::ngspice $dir logic_$fs_khz $deck]
+
+    # count 0 after an even clock, -1 after an odd one
+    foreach bit {bit0 bit11} {
+        if {[bench::value $log ${bit}_even] > $vdd / 2 || [bench::value $log ${bit}_odd] < $vdd / 2} {
+            error "logic_$fs_khz: the counter did not step between 0 and -1 ($bit)"
+        }
+    }
+    list [bench::value $log p_uw] [bench::value $log static_nw]
+}
+
+# ------------------------------------------------------------------------------
+# Both modes
+# ------------------------------------------------------------------------------
 
 foreach fs_khz {16 2} {
     set ftone [expr {$fs_khz > 8 ? 1e3 : 125.0}]
@@ -160,8 +237,7 @@ vref   inn   0 {vmid}
 xcmpe  inp inn strobe err_pos vdd 0 comparator
 xcmpd  inn inp strobe ddt_pos vdd 0 comparator
 "
-    # The bench phases are ideal and only vdd is measured. The IBIAS source
-    # returns straight to vdd here, so it is counted once, in the core.
+    # clock_phases from CLK with its phase lines loaded
     set clock "[header $fs_khz]
 rib    ibias vdd 1
 vclk   clks  0 pulse({vdd} 0 {tclk/2} 10n 10n {tclk/2-10n} {tclk})
@@ -180,10 +256,13 @@ cl8    clclk   0 0.05p
     foreach part {core compare clock} {
         dict set parts $part [measure $part [set $part] $fs_khz]
     }
-    dict set parts logic [expr {($leak_nw * 1e-9 + $clock_fj * 1e-15 * $fs_khz * 1e3) * 1e6}]
-    set total [tcl::mathop::+ {*}[dict values $parts]]
+    lassign [logic_power $fs_khz] logic_uw static_nw
+    dict set parts logic $logic_uw
+
+    set mode [expr {$fs_khz > 8 ? "p16" : "p2"}]
     foreach part {core compare clock logic} {
-        meas::figure ${part}_${fs_khz}_uw [dict get $parts $part]
+        meas::figure ${mode}_${part}_uw [dict get $parts $part]
     }
-    meas::figure [expr {$fs_khz > 8 ? "p16_uw" : "p2_uw"}] $total
+    meas::figure ${mode}_logic_static_nw $static_nw
+    meas::figure ${mode}_uw [tcl::mathop::+ {*}[dict values $parts]]
 }
