@@ -26,7 +26,7 @@ rmn    mns   micn 1k
 
 xbias  ibias fs16k vbp vcp vcn vdd 0 bias_mirror
 xref   vdd 0 vref reference_divider
-xdut   micp micn vref phi1 phi1b phi1e phi1eb phi2 phi2b
+xdut   micp micn vref phi1 phi1b phi1e phi2 phi2b
 +      vref vref vref vref vref vref vref vref vref vref vref vref vref vref
 +      outp outn vbp vcp vcn vdd 0 xi10_stage
 xcmpe  outp outn strobe err_pos vdd 0 comparator

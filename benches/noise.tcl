@@ -57,9 +57,9 @@ set caps [stage_capacitors $env(SIGNOFF_NETLIST)]
 proc frame {phase} {
     global env vdd
     if {$phase eq "reset"} {
-        set levels {phi1 1 phi1b 0 phi1e 1 phi1eb 0 phi2 0 phi2b 1}
+        set levels {phi1 1 phi1b 0 phi1e 1 phi2 0 phi2b 1}
     } else {
-        set levels {phi1 0 phi1b 1 phi1e 0 phi1eb 1 phi2 1 phi2b 0}
+        set levels {phi1 0 phi1b 1 phi1e 0 phi2 1 phi2b 0}
     }
     set text "* xi10 held in $phase
 .include $env(SIGNOFF_HEADER)
@@ -77,7 +77,7 @@ rmn    mns   micn 1k
     dict for {pin level} $levels {
         append text "v$pin $pin 0 [expr {$level * $vdd}]\n"
     }
-    append text "xdut micp micn vref phi1 phi1b phi1e phi1eb phi2 phi2b
+    append text "xdut micp micn vref phi1 phi1b phi1e phi2 phi2b
 + vref vref vref vref vref vref vref vref vref vref vref vref vref vref
 + outp outn vbp vcp vcn vdd 0 xi10_stage
 "

@@ -21,14 +21,12 @@ rfs    fss    fs16k 100
 vp1    p1s    0 pulse({vdd} 0 {half+200n} 10n 10n {half+15n} {tclk})
 vp1b   p1bs   0 pulse(0 {vdd} {half+200n} 10n 10n {half+15n} {tclk})
 vp1e   p1es   0 pulse({vdd} 0 {half+2n} 10n 10n {half+188n} {tclk})
-vp1eb  p1ebs  0 pulse(0 {vdd} {half+2n} 10n 10n {half+188n} {tclk})
 vp2    p2s    0 pulse(0 {vdd} {half+230n} 10n 10n {half-40n} {tclk})
 vp2b   p2bs   0 pulse({vdd} 0 {half+230n} 10n 10n {half-40n} {tclk})
 vstb   stbs   0 pulse(0 {vdd} {tclk+2n} 10n 10n {188n} {tclk})
 rp1    p1s    phi1   100
 rp1b   p1bs   phi1b  100
 rp1e   p1es   phi1e  100
-rp1eb  p1ebs  phi1eb 100
 rp2    p2s    phi2   100
 rp2b   p2bs   phi2b  100
 rstb   stbs   strobe 100

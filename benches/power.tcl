@@ -214,11 +214,11 @@ rm5    0     m5 100
 rm6    0     m6 100
 xbias  ibias fs16k vbp vcp vcn vdd 0 bias_mirror
 xref   vdd 0 vref reference_divider
-xgrad  micp micn vref phi1 phi1b phi1e phi1eb phi2 phi2b
+xgrad  micp micn vref phi1 phi1b phi1e phi2 phi2b
 +      dacp0 dacp1 dacp2 dacp3 dacp4 dacp5 dacp6
 +      dacn0 dacn1 dacn2 dacn3 dacn4 dacn5 dacn6
 +      outp outn vbp vcp vcn vdd 0 xi10_stage
-xderiv micp micn vref fs16k phi1 phi1b phi1e phi1eb phi2 phi2b
+xderiv micp micn vref fs16k phi1 phi1b phi1e phi2 phi2b
 +      dout ddum vbp vcp vcn vdd 0 xi00_derivative
 xdac   sgn m0 m1 m2 m3 m4 m5 m6 phi2 phi2b dout ddum vref
 +      dacp0 dacp1 dacp2 dacp3 dacp4 dacp5 dacp6
@@ -242,11 +242,10 @@ xcmpd  inn inp strobe ddt_pos vdd 0 comparator
 rib    ibias vdd 1
 vclk   clks  0 pulse({vdd} 0 {tclk/2} 10n 10n {tclk/2-10n} {tclk})
 rclk   clks  clk 100
-xclk   clk cphi1 cphi1b cphi1e cphi1eb cphi2 cphi2b cstrobe clclk vdd 0 clock_phases
+xclk   clk cphi1 cphi1b cphi1e cphi2 cphi2b cstrobe clclk vdd 0 clock_phases
 cl1    cphi1   0 0.3p
 cl2    cphi1b  0 0.3p
 cl3    cphi1e  0 0.3p
-cl4    cphi1eb 0 0.3p
 cl5    cphi2   0 0.3p
 cl6    cphi2b  0 0.3p
 cl7    cstrobe 0 0.1p

@@ -41,11 +41,11 @@ rm6    one   m6  100
 
 xbias  ibias fs16k vbp vcp vcn vdd 0 bias_mirror
 xref   vdd 0 vref reference_divider
-xgrad  micp micn vref phi1 phi1b phi1e phi1eb phi2 phi2b
+xgrad  micp micn vref phi1 phi1b phi1e phi2 phi2b
 +      dacp0 dacp1 dacp2 dacp3 dacp4 dacp5 dacp6
 +      dacn0 dacn1 dacn2 dacn3 dacn4 dacn5 dacn6
 +      outp outn vbp vcp vcn vdd 0 xi10_stage
-xderiv micp micn vref fs16k phi1 phi1b phi1e phi1eb phi2 phi2b
+xderiv micp micn vref fs16k phi1 phi1b phi1e phi2 phi2b
 +      dout ddum vbp vcp vcn vdd 0 xi00_derivative
 xdac   sgn m0 m1 m2 m3 m4 m5 m6 phi2 phi2b dout ddum vref
 +      dacp0 dacp1 dacp2 dacp3 dacp4 dacp5 dacp6

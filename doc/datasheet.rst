@@ -22,7 +22,9 @@ rounded as (itd + 8) >>> 4 and clamped to plus and minus 127, set the DAC.
 Every gain element is a cascoded pseudo-nMOS inverter in weak inversion,
 reset through a T-switch in phi1 with its feedback capacitor on vref, so each
 output settles around vref in phi2 and the amplifier's offset and flicker
-noise cancel.
+noise cancel. A 1 pF capacitor on each T-switch midpoint holds that
+amplifier's own trip point through phi2, so the open inner device has almost
+no voltage across it.
 
 2. Ports
 --------
@@ -59,11 +61,12 @@ Cell               Contents
 cascode_inverter   input nMOS 1/4 um, nMOS cascode 2/8 um, pMOS cascode 2/1 um,
                    pMOS source 1/4 um; 230 nA at 16 kHz, a quarter at 2 kHz
 xi10_stage         two amplifiers, C1 = 5 x 0.2 pF and C2 = 0.2 pF a side, input
-                   and feedback transmission gates, reset T-switch, both 7-bit
-                   DAC arrays of 2.168 fF units
+                   and feedback transmission gates, reset T-switch of two
+                   0.15/0.13 um nMOS with a 1 pF midpoint hold, both 7-bit DAC
+                   arrays of 2.168 fF units; drawn (section 5)
 xi00_derivative    two amplifiers; C1d of 16 x 41.9 fF in eight segments (seven
-                   parked on vref at 2 kHz), C2d = 46 units; the p side is the
-                   dummy
+                   parked on vref at 2 kHz), C2d = 46 units, T-switches as in
+                   xi10_stage; the dummy's C1d plates sit on vss
 dac_switches       per bit and side a plate switch onto vref or the side's bus;
                    the buses rest on vref in phi1 and carry dout or ddum by sign
                    in phi2
@@ -101,7 +104,33 @@ phi1e ahead of phi1 (ns)    19.1     22.5     18.2
 The project holds the hold at three decision times or more and both gaps at
 3 ns or more, at every corner.
 
-5. Results
+5. Layout
+---------
+
+The xi10 core is drawn by a KLayout script from the kit's PCells and is
+184.0 um by 115.7 um. C1 and C2 of both sides form one row of twelve units
+with common centroids, the two DAC arrays are interleaved column by column
+inside a ring of dummy units, and the amplifiers, switches and T-switches
+lie in one row below. Each summing node runs on TopMetal1 away from its
+output, with grounded Metal4 and vss tracks where they meet. The table gives
+the extracted coupling (signoff extract, capacitance only).
+
+=================  =========
+Net pair           Coupling
+=================  =========
+sump to outp       0.047 fF
+sumn to outn       0.014 fF
+sump to sumn       90.1 fF
+=================  =========
+
+The 90 fF between the two summing nodes comes from the adjacent DAC columns.
+Both nodes are held at their trip points in phi2, so it loads each side's
+feedback factor by a few percent and leaves the gain within 0.65 % (gain,
+every corner, extracted).
+
+.. image:: layout_xi10_stage.png
+
+6. Results
 ----------
 
 The results are listed in the README with the bench, corner and netlist of

@@ -166,8 +166,12 @@ finding. L3 corrects the plan's own fix for DR2.
      - serious
      - Each midpoint held at its own amplifier's trip point, with the
        off-state current or the float time cut further in 2 kHz mode.
-     - Later: e_offset at every corner in both modes stays pending with its
-       figure; the offset of D is not printed yet.
+     - Now: every T-switch holds its midpoint on its own 1 pF capacitor,
+       with both devices 0.15/0.13 um. The cmleak bench prints e_offset (a
+       project row at every corner in both modes, 10 samples), the offset
+       of D and each midpoint less its summing node at the end of phi2.
+       e_offset is met at 16 kHz and stays pending at 2 kHz with its figure
+       after three recorded attempts ("Palvane runs outside CI", section 4).
    * - L4
      - The power bench read the logic's switching as leakage.
      - moderate
@@ -178,7 +182,8 @@ finding. L3 corrects the plan's own fix for DR2.
        comparator.
      - moderate
      - The real comparators as loads, once the channel runs.
-     - Later.
+     - Now: cmleak, gain and settle load each output pair with its
+       comparator, and cmleak runs the derivative stage too.
    * - L6
      - The stability bench's operating point converged only through the
        transient fallback.
@@ -227,14 +232,18 @@ again by calculation. The table lists the four faults found.
      - serious
      - Each midpoint follows its own amplifier, for example a hold capacitor
        sampled in phi1.
-     - Later: e_offset and the offset of D.
+     - Now: the hold sits on the midpoint itself. A hold driven through a
+       switch that is on in phi2 failed, because that switch's gate current
+       charges the hold (failure note "Trip-point hold charged by gate current").
    * - C2
      - A midpoint held above every summing node draws the outer device's
        leak into whatever holds it.
      - serious
      - The outer device at least the inner device's W/L, and the hold sized
        for the summed leak.
-     - Later: the held-stage DC run.
+     - Now: both devices are 0.15/0.13 um, where the kit's nMOS leaks least
+       at ff_hot (3.9 pA with 0.47 V across, against 40 pA at L = 1 um), and
+       the cmleak bench prints each midpoint less its summing node.
    * - C3
      - 2000 iterations a clock left the clock generator about 100.
      - serious

@@ -2,8 +2,8 @@ Palvane runs outside CI
 =======================
 
 These runs were made once, outside CI, and are recorded here with
-their settings. Each names its bench, corner and netlist. Every netlist is the
-schematic.
+their settings. Each names its bench, corner and netlist. Sections 1 and 2
+ran on the schematic of every block; sections 3 and 4 name their netlists.
 
 1. Common-mode leakthrough at two tone start phases
 ---------------------------------------------------
@@ -54,4 +54,49 @@ on whole-circuit transients).
 3. Channel with a DC difference between the microphones
 -------------------------------------------------------
 
-Not run yet.
+R3_PLACEHOLDER
+
+4. Crossing corners
+-------------------
+
+Each block's shortest bench was run with ``signoff sim`` on a scratch
+configuration that includes the project's and adds four corners, which the
+table defines. The supply of the two slow corners is 1.08 V.
+
+==============  =======  =======  ======  ===========
+Corner          Devices  Supply   Temp    Passives
+==============  =======  =======  ======  ===========
+ss_hot          ss       1.08 V   70 C    wcs
+ff_cold_low     ff       1.08 V   0 C     bcs
+ss_bcs          ss       1.08 V   0 C     bcs
+ff_wcs          ff       1.32 V   70 C    wcs
+==============  =======  =======  ======  ===========
+
+The xi10 stage is the extracted netlist of the drawn core, and every other
+block is its schematic. The table gives the worst figure of both modes at
+each corner.
+
+=========================  ==========  ===========  ==========  ==========  =========
+Figure (bench)             ss_hot      ff_cold_low  ss_bcs      ff_wcs      Limit
+=========================  ==========  ===========  ==========  ==========  =========
+clock.hold_margin          3.52        3.76         3.35        3.97        >= 3
+clock.gap_ns               6.50        4.21         5.58        3.91        >= 3
+gain.xi10_err_pct          0.631       0.470        0.557       0.652       <= 2
+settle.xi10_pct            0.035       0.023        0.050       0.066       <= 0.1
+settle.ddt_pct             0.055       0.031        0.065       0.222       <= 0.1
+stability.xi10_pm_deg      87.97       87.54        87.04       87.85       >= 60
+stability.ddt_pm_deg       89.12       88.89        88.43       89.15       >= 60
+stability.a0_min_db        44.96       54.32        61.72       51.76       >= 72
+CROSS_EXTRA
+=========================  ==========  ===========  ==========  ==========  =========
+
+The first gain run at ff_wcs in 2 kHz mode stopped with "timestep too small"
+at 500.008 us, while the error comparator decided right after a 1 us step.
+The bench phases now carry unloaded sources whose corners lead every strobe
+rise and phi1e fall by 1 us, 100 ns and 10 ns, and the run above completed
+with them.
+
+settle.ddt_pct misses 0.1 % at ff_wcs in 2 kHz mode. The specification sets
+the settling rows at ss_cold only, so this case stands in the pending list
+with its figure. a0_min_db falls to 45.0 dB at ss_hot in 2 kHz mode, below
+its 48.1 dB at the sign-off corners, and stays pending with a0_amp.

@@ -116,7 +116,7 @@ def extent(cell, layer):
 # the device row. The p side is the n side mirrored about x = 0.
 DEVICE_Y = 9.0
 UPPER = ["pcas", "ncas", "mid", "hold", "fb", "bot", "out", "micp", "micn", "vref", "vdd", "vss"]
-LOWER = ["vbp", "vcp", "vcn", "phi1", "phi1b", "phi2", "phi2b", "phi1e", "phi1eb", "vss_low", "sum"]
+LOWER = ["vbp", "vcp", "vcn", "phi1", "phi1b", "phi2", "phi2b", "phi1e", "vss_low", "sum"]
 SIDE_NETS = {"pcas", "ncas", "mid", "hold", "fb", "bot", "out", "sum"}
 TRACK_PITCH = 0.6
 TRACK_WIDTH = 0.3

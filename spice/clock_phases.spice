@@ -2,7 +2,7 @@
 * clock_phases.spice
 * Non-overlapping two-phase clocks, strobe and logic clock
 * ------------------------------------------------------------------------------
-.subckt clock_phases clk phi1 phi1b phi1e phi1eb phi2 phi2b strobe lclk vdd vss
+.subckt clock_phases clk phi1 phi1b phi1e phi2 phi2b strobe lclk vdd vss
 
 * ------------------------------------------------------------------------------
 * Input buffer
@@ -100,12 +100,8 @@ xe1  e1     phi2b vdd vdd sg13_lv_pmos w=0.6u  l=0.13u
 xe2  e1     ck    vdd vdd sg13_lv_pmos w=0.6u  l=0.13u
 xe3  e1     phi2b e2  vss sg13_lv_nmos w=0.6u  l=0.13u
 xe4  e2     ck    vss vss sg13_lv_nmos w=0.6u  l=0.13u
-xe5  e3     e1    vdd vdd sg13_lv_pmos w=0.6u  l=0.13u
-xe6  e3     e1    vss vss sg13_lv_nmos w=0.3u  l=0.13u
 xo6p phi1e  e1    vdd vdd sg13_lv_pmos w=1u    l=0.13u
 xo6n phi1e  e1    vss vss sg13_lv_nmos w=0.5u  l=0.13u
-xo7p phi1eb e3    vdd vdd sg13_lv_pmos w=1u    l=0.13u
-xo7n phi1eb e3    vss vss sg13_lv_nmos w=0.5u  l=0.13u
 
 * The strobe is the rising clk gated by phi2 itself, so it ends just after
 * phi2 falls and every comparator decides once per period.

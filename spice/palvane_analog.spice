@@ -10,16 +10,16 @@
 * ------------------------------------------------------------------------------
 xbias  ibias fs16k vbp vcp vcn vdd vss bias_mirror
 xref   vdd vss vref reference_divider
-xclk   clk phi1 phi1b phi1e phi1eb phi2 phi2b strobe lclk vdd vss clock_phases
+xclk   clk phi1 phi1b phi1e phi2 phi2b strobe lclk vdd vss clock_phases
 
 * ------------------------------------------------------------------------------
 * signal path
 * ------------------------------------------------------------------------------
-xgrad  micp micn vref phi1 phi1b phi1e phi1eb phi2 phi2b
+xgrad  micp micn vref phi1 phi1b phi1e phi2 phi2b
 +      dacp0 dacp1 dacp2 dacp3 dacp4 dacp5 dacp6
 +      dacn0 dacn1 dacn2 dacn3 dacn4 dacn5 dacn6
 +      outp outn vbp vcp vcn vdd vss xi10_stage
-xderiv micp micn vref fs16k phi1 phi1b phi1e phi1eb phi2 phi2b
+xderiv micp micn vref fs16k phi1 phi1b phi1e phi2 phi2b
 +      dout ddum vbp vcp vcn vdd vss xi00_derivative
 xdac   sgn m0 m1 m2 m3 m4 m5 m6 phi2 phi2b dout ddum vref
 +      dacp0 dacp1 dacp2 dacp3 dacp4 dacp5 dacp6

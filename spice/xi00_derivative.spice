@@ -2,7 +2,7 @@
 * xi00_derivative.spice
 * Common-mode derivative stage and its dummy
 * ------------------------------------------------------------------------------
-.subckt xi00_derivative micp micn vref fs16k phi1 phi1b phi1e phi1eb phi2 phi2b
+.subckt xi00_derivative micp micn vref fs16k phi1 phi1b phi1e phi2 phi2b
 + dout ddum vbp vcp vcn vdd vss
 
 * fs16k input buffer

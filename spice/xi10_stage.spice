@@ -2,7 +2,7 @@
 * xi10_stage.spice
 * Spatial gradient stage with both DAC arrays
 * ------------------------------------------------------------------------------
-.subckt xi10_stage micp micn vref phi1 phi1b phi1e phi1eb phi2 phi2b
+.subckt xi10_stage micp micn vref phi1 phi1b phi1e phi2 phi2b
 + dacp0 dacp1 dacp2 dacp3 dacp4 dacp5 dacp6
 + dacn0 dacn1 dacn2 dacn3 dacn4 dacn5 dacn6
 + outp outn vbp vcp vcn vdd vss
