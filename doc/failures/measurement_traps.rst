@@ -21,3 +21,29 @@ Slow transients from the default step
    given, and the first stage runs used 20 ns, which took ten times longer
    than needed. The benches print at 1 us (0.2 us for settle) and let the
    truncation error set the step.
+
+Pin kick at the phase edges
+   The strobe and phi1e edges kick the microphone pins by about 7 mV for
+   about 20 ns through the input switches and the 1 kohm source resistors.
+   Reading the pins at those edges made the gradient gain read 9.62 instead
+   of 9.96 in the first DAC scale runs, and the scale about 3.6 % long. The
+   dac_scale bench reads the source nodes ahead of the resistors, and e
+   20 ns ahead of the strobe.
+
+A step at a strobe
+   cmleak changed its tone from common mode to differential exactly at a
+   strobe, and the step landed between two time points. The interpolated
+   sample at that strobe read each T-switch midpoint 52 mV off its summing
+   node and bent one point of the common-mode fit. The tones now change over
+   mid-phase, half a clock from any strobe.
+
+Solver tolerance in 2 kHz mode
+   At the default chgtol one DAC bit read -1.4 % against -0.3 % for its
+   neighbours at 2 kHz, and came into line only at chgtol 1e-17, which the
+   dac_scale deck sets in that mode. A run whose code patterns repeated
+   exactly on a clock edge (20 ms) stopped with "timestep too small", so
+   every pattern is delayed by a quarter clock. A ramp in place of the
+   common-mode steps scattered dout by 4 mV from clock to clock at the
+   default chgtol and was dropped. That ramp run also suggested that the
+   derivative lags a ramp by about 2 us (D about 7 mV short at tt, 16 kHz);
+   it was one run and is not confirmed.

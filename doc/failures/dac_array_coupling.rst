@@ -1,0 +1,24 @@
+Drawn DAC array reads 13 % to 16 % long
+=======================================
+
+Symptom
+   On the extracted xi10 core every DAC code from 2 up balances a delay 8 %
+   to 15 % longer than k x 0.2277 us, and code 64 reads 12.7 % to 15.5 %
+   long at the three corners in both modes (dac_scale). On the schematic
+   core the same bench reads 0.55 % at tt in 16 kHz mode.
+
+Cause
+   The extracted netlist couples each bit's bottom-plate net to its own
+   summing node by 12 % to 17 % of the bit's capacitance (dacn6 to sumn
+   23.5 fF against 64 units of 2.168 fF). Each column's TopMetal1 strip,
+   which joins the top plates, is 1.64 um wide and crosses every unit's
+   Metal5 bottom plate of 2.35 um by 3.0 um, so the coupling grows with the
+   unit count like the bit itself. Bit 0 reads only 1 % to 3 % long because
+   its net also couples 0.22 fF to the other side's summing node.
+
+Fix
+   Not made yet. The bottom plates must shrink to the MIM's enclosure and
+   the top-plate strips must leave them, or a grounded plate must lie
+   between, with the array redrawn and dac_scale rerun. dac_scale stands in
+   the pending list with its figures, and so does the DAC fault, which no
+   failing row can catch.
