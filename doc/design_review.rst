@@ -176,7 +176,8 @@ finding. L3 corrects the plan's own fix for DR2.
      - The power bench read the logic's switching as leakage.
      - moderate
      - The logic clocked at the mode's rate with quiet inputs between edges.
-     - Later: power_2k stays pending with its figure.
+     - Now: the power bench runs the gate netlist at the mode's clock and
+       reads its static current after the outputs settle; power_2k is met.
    * - L5
      - cmleak, gain and settle load each output with 100 fF, not the
        comparator.
@@ -189,7 +190,9 @@ finding. L3 corrects the plan's own fix for DR2.
        transient fallback.
      - moderate
      - A DC path that lets the operating point converge.
-     - Later.
+     - Now: filtered current-source servos and nodesets; the operating
+       point converges by plain Newton at every corner and mode, and each
+       summing node's and output's level is printed.
    * - L7
      - The channel cost about 45 minutes a corner (4341 Newton iterations a
        clock).

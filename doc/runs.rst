@@ -54,7 +54,29 @@ on whole-circuit transients).
 3. Channel with a DC difference between the microphones
 -------------------------------------------------------
 
-R3_PLACEHOLDER
+The channel deck was run at tt on the schematic of every block (the circuit
+of commit be57133), once as committed and once with the microphone sources'
+DC levels 0.1 mV apart (x+ 50 uV above vdd/2 and x- 50 uV below), the
+largest difference that the datasheet allows. The first run went through
+``signoff sim``, the second through the same bench script with the two
+source lines edited, side by side. The table gives the figures.
+
+================================  ==============  ==================
+Figure                            DC levels equal  0.1 mV apart
+================================  ==============  ==================
+itd_err_us                        0.037            0.185
+final_code                        100              92
+codes over the last 64 clocks     96 to 104        87 to 95
+mean of the last 64 codes         101.4            91.0
+logic_slips                       0                0
+smallest settled e (mV)           0.101            0.103
+iterations a clock                5966             5928
+wall time (min)                   81               80
+================================  ==============  ==================
+
+The 0.1 mV difference moved the converged code by 10.4 codes (0.148 us),
+close to the 0.16 us dead band per 0.1 mV that the datasheet gives for a
+1 kHz, 100 mV tone, and the ITD error stays inside 0.5 us.
 
 4. Crossing corners
 -------------------
@@ -87,7 +109,7 @@ settle.ddt_pct             0.055       0.031        0.065       0.222       <= 0
 stability.xi10_pm_deg      87.97       87.54        87.04       87.85       >= 60
 stability.ddt_pm_deg       89.12       88.89        88.43       89.15       >= 60
 stability.a0_min_db        44.96       54.32        61.72       51.76       >= 72
-CROSS_EXTRA
+comparator.offset_mv        2.84        2.69         2.34        3.79        <= 3
 =========================  ==========  ===========  ==========  ==========  =========
 
 The first gain run at ff_wcs in 2 kHz mode stopped with "timestep too small"
@@ -95,6 +117,12 @@ at 500.008 us, while the error comparator decided right after a 1 us step.
 The bench phases now carry unloaded sources whose corners lead every strobe
 rise and phi1e fall by 1 us, 100 ns and 10 ns, and the run above completed
 with them.
+
+The comparator figure is the worst of 10 mismatch samples on its schematic.
+It misses 3 mV at ff_wcs as it does at ff_hot, where comparator_offset
+stands in the pending list. The dac_scale bench was not run at the crossing
+corners, because it misses its row at the sign-off corners on the drawn
+core already.
 
 settle.ddt_pct misses 0.1 % at ff_wcs in 2 kHz mode. The specification sets
 the settling rows at ss_cold only, so this case stands in the pending list

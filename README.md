@@ -21,52 +21,62 @@ Cauwenberghs, Sections II and III).
 
 Each analog block is one hand-written SPICE subcircuit in `spice/`, and
 `spice/palvane_analog.spice` joins them. The logic is `rtl/lms_update.sv`.
-The datasheet is `doc/datasheet.rst`, the review of the plan
-`doc/design_review.rst`, and every design failure met so far has a note in
-`doc/failures/`.
+The xi10 core is also drawn: `layout/xi10_stage.py` writes its GDS from the
+kit's PCells, and every bench simulates its extracted netlist. The datasheet,
+the design review and a note on every design failure met so far are in
+`doc/`.
 
 ## Results
 
 The table gives each figure with the bench, corner and netlist that made it.
-Every netlist is the schematic; the drawn core does not exist yet. The
-figures come from one whole `signoff run` of a clean clone (through
-`.ci/run`, 77 minutes). That run ended SIGNOFF FAIL on one item only: the
-pending row of the stretch row model_itd, which gates nothing, so sign-off
-asked for the row to go. The row was removed afterwards and the run was not
-repeated; every other miss was on the pending list. Rows that are not met
-or not built stand in `signoff/pending`, which sign-off prints with their
-reasons.
+"Extracted" means the drawn xi10 core with every other block as its
+schematic. The figures come from `signoff sim` runs of the benches at
+commit bcb413e or, where named, earlier in the same work. Rows that are not
+met or not built stand in `signoff/pending`, which sign-off prints with
+their reasons.
 
 | Figure | Limit | Result | Bench, corner, netlist |
 |---|---|---|---|
-| ITD error after convergence | at most 0.5 us | 0.185 us (code 92 against 104) | channel, tt, schematic |
-| ITD error after convergence, slow and fast corners | at most 0.5 us (project row) | 0.003 / 0.185 us | channel, ss_cold / ff_hot, schematic |
-| Logic slips of the channel | at most 0 (project row) | 0 / 0 / 0 | channel, tt / ss_cold / ff_hot, schematic |
-| Newton iterations a clock of the channel | at most 3000 (project row) | 5879 / 5993 / 5542 | channel, tt / ss_cold / ff_hot, schematic; not met |
-| phi2 hold over a comparator's decision time for 10 uV | at least 3 (project row) | 3.68 / 3.25 / 3.94 | clock, tt / ss_cold / ff_hot, schematic |
-| Non-overlap gap of phi1 and phi2 | at least 3 ns (project row) | 4.08 / 5.12 / 3.65 ns | clock, tt / ss_cold / ff_hot, schematic |
-| xi10 input noise, 100 Hz to 1 kHz, 16 kHz (estimate) | at most 100 uVrms | 49.8 / 54.8 / 52.2 uVrms | noise, tt / ss_cold / ff_hot, schematic |
-| Common-mode leakthrough, 10 mismatch samples | at most -40 dB | -70.6 / -70.1 / -62.9 dB worst | cmleak, tt / ss_cold / ff_hot, both modes, schematic |
-| Gradient gain error | at most 2 % | 0.43 / 0.44 / 1.08 % worst | gain, tt / ss_cold / ff_hot, both modes, schematic |
-| Settling at the strobe, xi10 | at most 0.1 % | 0.052 % (16 kHz), 0.012 % (2 kHz) | settle, ss_cold, schematic |
-| Settling at the strobe, derivative | at most 0.1 % | 0.040 % (16 kHz), 0.003 % (2 kHz) | settle, ss_cold, schematic |
+| ITD error after convergence | at most 0.5 us | 0.037 us (code 100 against 104, dithering 96 to 104) | channel, tt, schematic (commit be57133) |
+| ITD error with the microphones' DC levels 0.1 mV apart | none (design review R3) | 0.185 us (code 92) | channel, tt, schematic (commit be57133), outside CI |
+| Logic slips of the channel | at most 0 (project row) | 0 | channel, tt, schematic (commit be57133) |
+| Newton iterations a clock of the channel | at most 3000 (project row) | 5966 | channel, tt, schematic (commit be57133); not met |
+| phi2 hold over a comparator's decision time for 10 uV | at least 3 (project row) | 3.75 / 3.36 / 3.98 | clock, tt / ss_cold / ff_hot, extracted |
+| Non-overlap gap of phi1 and phi2 | at least 3 ns (project row) | 4.41 / 5.67 / 3.88 ns | clock, tt / ss_cold / ff_hot, extracted |
+| xi10 input noise, 100 Hz to 1 kHz, 16 kHz (estimate) | at most 100 uVrms | 33.8 / 69.1 / 45.6 uVrms | noise, tt / ss_cold / ff_hot, extracted |
+| Gradient gain error of the drawn core | at most 2 % | 0.49 / 0.50 / 0.65 % worst of both modes | core_gain, tt / ss_cold / ff_hot, extracted (signoff run of signoff/xi10_stage.toml) |
+| Extracted coupling, summing node to output | at most 1 fF a side (design review DR1) | 0.047 fF (p), 0.014 fF (n) | gain, extracted |
+| Common-mode leakthrough, 10 mismatch samples | at most -40 dB | -74.3 dB worst | cmleak, ff_hot, 2 kHz, extracted |
+| Offset of e, 10 mismatch samples | at most 2 mV (project row) | 1.70 mV worst | cmleak, ff_hot, 2 kHz, extracted |
+| Settling at the strobe, xi10 and derivative | at most 0.1 % | 0.032 % and 0.020 % worst of both modes | settle, ss_cold, schematic (commit be57133) |
 | Phase margin, both amplifiers | at least 60 deg | 87.4 deg worst | stability, all corners, both modes, schematic |
-| Open-loop gain over the output swing | at least 72 dB (project row) | 55.5 dB worst, 62.3 dB at mid-rail (tt, 16 kHz) | stability, all corners, schematic; not met |
-| Offset of e, 10 mismatch samples | at most 2 mV (project row) | 1.02 / 0.58 / 42.1 mV worst | cmleak, tt / ss_cold / ff_hot, schematic; not met at ff_hot |
-| Power at 16 kHz | at most 10 uW | 7.47 uW | power, tt, schematic and gate-level logic |
-| Power at 2 kHz | at most 3 uW | 6.58 uW | power, tt, schematic and gate-level logic; not met |
+| Open-loop gain over the output swing | at least 72 dB (project row) | 48.1 dB worst (ss_cold, 2 kHz), 64.9 dB at mid-rail (tt, 16 kHz) | stability, all corners, schematic; not met |
+| Comparator input offset, 10 mismatch samples | at most 3 mV (project row) | 2.91 / 2.34 / 3.79 mV | comparator, tt / ss_cold / ff_hot, schematic; not met at ff_hot |
+| DAC step against k x 0.2277 us | at most 1 % (project row) | 14.0 / 12.7 / 15.5 % (16 kHz), 14.1 / 13.2 / 15.0 % (2 kHz) | dac_scale, tt / ss_cold / ff_hot, extracted; not met |
+| Power at 16 kHz | at most 10 uW | 2.02 uW | power, tt, extracted and gate-level logic |
+| Power at 2 kHz | at most 3 uW | 1.11 uW | power, tt, extracted and gate-level logic |
 
-At tt and ff_hot the code dithers between 87 and 95 over the last 64 clocks,
-one DAC level below the true delay. A line fitted to e against D over those
-clocks at tt crosses D = 0 at e = 0.73 mV, an offset of the error path that
-flips the decisions where the residue of half a DAC step is smaller. At
-ss_cold the code dithers between 103 and 105.
+The power divides as the table shows (power, tt, extracted).
+
+| Part | 16 kHz | 2 kHz |
+|---|---|---|
+| Signal path, bias, reference and DAC | 1.889 uW | 1.073 uW |
+| Comparators | 0.011 uW | 0.002 uW |
+| clock_phases | 0.055 uW | 0.010 uW |
+| Gate-level logic | 0.066 uW | 0.028 uW |
+
+The DAC scale misses its row on the drawn core because each column's
+top-plate strip crosses the units' bottom plates, which adds 12 % to 17 % to
+every bit; on the schematic core the same bench reads 0.55 % at tt in 16 kHz
+mode. The channel's ITD figures above are from the schematic core, and CI
+runs the channel on the drawn one.
 
 ## Tools
 
 The project needs `signoff`, the sign-off command installed on this machine,
 with ngspice 45, Icarus Verilog 13, Yosys with read_slang, tclsh 8.6 with
-tcllib and the IHP SG13G2 kit under `$PDK_ROOT`. Only a last line of
+tcllib, a Python with the KLayout module in `$PYTHON_EXE` and the IHP SG13G2
+kit under `$PDK_ROOT`. Only a last line of
 `SIGNOFF PASS` from `signoff run` is signed off; `SIGNOFF OPEN` means that
 everything that failed is on the pending list.
 
@@ -76,7 +86,7 @@ Both work on a fresh machine with nothing built before.
 
 ```
 make channel   # the whole channel at tt on transistors: code trace and figures (about 70 minutes)
-make check     # build, Tcl and Icarus tests, then signoff run on signoff/palvane.toml
+make check     # build, Tcl and Icarus tests, the layout, then signoff run on both configurations
 ```
 
 `make gates-test` runs the synthesised logic as kit transistors for 41 clocks;
