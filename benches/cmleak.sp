@@ -15,8 +15,8 @@ Palvane cmleak: common-mode leakthrough into xi10
 .param phase_deg = 0
 .param acm = 0.1
 .param adiff = 0.01
-.param nsettle = 4
-.param nfit = 32
+.param nsettle = 3
+.param nfit = 16
 .param tswitch = {(nsettle + nfit + 0.5) * tclk}
 .param tstop = {(2*nsettle + 2*nfit + 1) * tclk}
 

@@ -13,8 +13,8 @@ set tclk   [expr {$fs_khz > 8 ? 62.5e-6 : 500e-6}]
 set ftone  [expr {1.0 / (16 * $tclk)}]
 set acm    0.1
 set adiff  0.02
-set nsettle 4
-set nfit   32
+set nsettle 3
+set nfit   16
 set tswitch [expr {($nsettle + $nfit + 0.5) * $tclk}]
 
 set data [meas::read_table [file join $dir cmleak.dat]]

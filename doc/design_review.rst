@@ -28,18 +28,20 @@ The table lists each finding with its failing case, severity and fix.
      - serious
      - Coupling at most 1 fF a side, open-loop gain at least 72 dB, reset
        switch off conductance at most 4 pS, 0.8 % left for the rest.
-     - Now: the gain bench on the schematic at every corner in both modes,
-       and the stability bench printing the open-loop gain. Later: the gain
-       bench on the extracted core with the coupling printed, and the planted
-       layout fault.
+     - Now: the gain bench and core_gain on the extracted core at every
+       corner in both modes, each printing the extracted coupling of both
+       sides (0.047 fF and 0.014 fF), the stability bench printing the
+       open-loop gain, and the planted layout fault of about 4 fF a side,
+       which core_gain catches.
    * - DR2
      - A leaking reset switch acts as a conductance across C2 over the 250 us
        of 2 kHz mode, up to 4.2 % of gain at ff_hot.
      - serious
      - T-switch of two series nMOS with a long inner device and its midpoint
        held at vref while open.
-     - Now: the gain bench prints the off conductance and the constant leak
-       of the held T-switch at every corner (DC run).
+     - Now: superseded by L3 and C1. The midpoint holds its own amplifier's
+       trip point, and the cmleak bench prints each midpoint less its summing
+       node at the end of phi2, at the circuit's own operating point.
    * - DR3
      - Channel agreement rested on errors of 0.06 mV to 0.08 mV at the
        dither codes.
@@ -55,8 +57,9 @@ The table lists each finding with its failing case, severity and fix.
      - The common-mode bench would judge 2 kHz mode at its Nyquist frequency,
        with a reading set by the tone's start phase.
      - serious
-     - Both tones at fs/16, sine fit over 64 clocks, largest output
-       excursion printed.
+     - Both tones at fs/16, sine fit over 16 clocks (one tone period, down
+       from 64 since the derivative stage and the comparator loads made each
+       clock about four times dearer), largest output excursion printed.
      - Now: the cmleak bench at every corner, both modes, ten mismatch
        samples; the run at two start phases 40 degrees apart.
    * - DR5
