@@ -16,6 +16,26 @@ Cause
    unit count like the bit itself. Bit 0 reads only 1 % to 3 % long because
    its net also couples 0.22 fF to the other side's summing node.
 
+   The table gives the coupling of each p-side net to sump in the extracted
+   netlist (signoff extract), against the bit's own MIM capacitance.
+
+   ========  ===========  ===========
+   Net       Coupling     Of the bit
+   ========  ===========  ===========
+   dacp1     0.64 fF      14.7 %
+   dacp2     1.10 fF      12.7 %
+   dacp3     2.44 fF      14.0 %
+   dacp4     4.04 fF      11.6 %
+   dacp5     8.08 fF      11.6 %
+   dacp6     23.4 fF      16.8 %
+   botp      6.64 fF      0.66 %
+   fbp       1.37 fF      0.68 %
+   ========  ===========  ===========
+
+   C1 and C2 (botp, fbp) carry the same share, so the gradient gain holds,
+   but the small DAC units carry about 0.3 fF each, so the DAC against C1
+   reads long, and the spread from bit to bit alone exceeds 1 %.
+
 Fix
    Not made yet. The bottom plates must shrink to the MIM's enclosure and
    the top-plate strips must leave them, or a grounded plate must lie
