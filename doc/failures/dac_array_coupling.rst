@@ -37,8 +37,14 @@ Cause
    reads long, and the spread from bit to bit alone exceeds 1 %.
 
 Fix
-   Not made yet. The bottom plates must shrink to the MIM's enclosure and
-   the top-plate strips must leave them, or a grounded plate must lie
-   between, with the array redrawn and dac_scale rerun. dac_scale stands in
+   Not made yet. A scratch layout with each unit's Metal5 plate cut from
+   3.0 um to 2.35 um tall, the MIM's own enclosure, brought dacp6 from
+   23.4 fF to 17.1 fF and dacp4 from 4.04 fF to 3.66 fF (signoff extract
+   only), so most of the coupling stays. TopMetal1 is at least 1.64 um wide
+   and Metal5 must enclose the 1.15 um MIM by 0.6 um, so each unit keeps at
+   least 2.5 um2 of TopMetal1 over its own bottom plate. The array must
+   therefore make that coupling the same for every unit, with the bit
+   tracks and buses kept out from under the strips, and the derivative's
+   C2d must take the remaining uniform share into the step. dac_scale stands in
    the pending list with its figures, and so does the DAC fault, which no
    failing row can catch.
