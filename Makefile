@@ -16,6 +16,7 @@ YOSYS       ?= yosys
 TCLSH       ?= tclsh
 NGSPICE     ?= ngspice
 PYTHON_EXE  ?= python3
+SIGNOFF     ?= signoff
 
 # ngspice runs outside the work tree
 SIM_DIR     ?= /tmp/palvane-logic
@@ -128,9 +129,16 @@ layout-plot: layout
 # Sign-off and the channel at the typical corner
 # ----------------------------------------------------------------------------
 
+# The drawn core's sign-off runs beside the whole one, which is paced by the
+# channel; its report follows the whole one's, and either failing fails.
 signoff: all layout
-	signoff run signoff/xi10_stage.toml
-	signoff run signoff/palvane.toml
+	mkdir -p build
+	$(SIGNOFF) run signoff/xi10_stage.toml > build/signoff_xi10_stage.log 2>&1 & core=$$!; \
+	status=0; \
+	$(SIGNOFF) run signoff/palvane.toml || status=$$?; \
+	wait $$core || status=$$?; \
+	cat build/signoff_xi10_stage.log; \
+	exit $$status
 
 channel: all layout
 	signoff sim signoff/palvane.toml channel --corner tt

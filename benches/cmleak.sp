@@ -3,8 +3,10 @@ Palvane cmleak: common-mode leakthrough into xi10
 * cmleak.sp
 * Common-mode tone, then differential tone, at fs/16
 * ------------------------------------------------------------------------------
-* Both stages run with bench phases, their bias and reference, and the DAC at
-* code zero (every plate on vref), each output pair loaded by its comparator.
+* The gradient stage runs with bench phases, its bias and reference, and the
+* DAC at code zero (every plate on vref), loaded by the error comparator. The
+* derivative stage's offset has its own bench (doffset), which sign-off runs
+* beside the channel, so this one stays short ahead of it.
 * The differential tone is 10 mV a side (e = 200 mV), inside the 250 mV full
 * scale, so the leak is taken per volt of input.
 
@@ -35,18 +37,15 @@ xref   vdd 0 vref reference_divider
 xdut   micp micn vref phi1 phi1b phi1e phi2 phi2b
 +      vref vref vref vref vref vref vref vref vref vref vref vref vref vref
 +      outp outn vbp vcp vcn vdd 0 xi10_stage
-xderiv micp micn vref fs16k phi1 phi1b phi1e phi2 phi2b
-+      dout ddum vbp vcp vcn vdd 0 xi00_derivative
 xcmpe  outp outn strobe err_pos vdd 0 comparator
-xcmpd  ddum dout strobe ddt_pos vdd 0 comparator
 
 .tran 1u {tstop}
 
 .control
 set wr_singlescale
 set wr_vecnames
-save v(outp) v(outn) v(dout) v(ddum) v(strobe) v(vref) v(xdut.midp) v(xdut.sump) v(xdut.midn) v(xdut.sumn) v(xderiv.midd) v(xderiv.sumd) v(xderiv.midm) v(xderiv.summ)
+save v(outp) v(outn) v(strobe) v(vref) v(xdut.midp) v(xdut.sump) v(xdut.midn) v(xdut.sumn)
 run
-wrdata cmleak.dat v(outp) v(outn) v(dout) v(ddum) v(strobe) v(vref) v(xdut.midp) v(xdut.sump) v(xdut.midn) v(xdut.sumn) v(xderiv.midd) v(xderiv.sumd) v(xderiv.midm) v(xderiv.summ)
+wrdata cmleak.dat v(outp) v(outn) v(strobe) v(vref) v(xdut.midp) v(xdut.sump) v(xdut.midn) v(xdut.sumn)
 .endc
 .end

@@ -18,22 +18,19 @@ set nfit   16
 set tswitch [expr {($nsettle + $nfit + 0.5) * $tclk}]
 
 set data [meas::read_table [file join $dir cmleak.dat]]
-set columns {v(outp) v(outn) v(vref) v(ddum) v(dout)
-    v(xdut.midp) v(xdut.sump) v(xdut.midn) v(xdut.sumn)
-    v(xderiv.midd) v(xderiv.sumd) v(xderiv.midm) v(xderiv.summ)}
+set columns {v(outp) v(outn) v(vref) v(xdut.midp) v(xdut.sump) v(xdut.midn) v(xdut.sumn)}
 set samples [bench::strobe_samples $data $vdd v(strobe) $columns]
 
-# strobe time, e, each output's excursion from vref, D, and each midpoint
-# less its summing node, within a window
+# strobe time, e, each output's excursion from vref, and each midpoint less
+# its summing node, within a window
 proc window {from to} {
     global samples
     set window {}
     foreach sample $samples {
-        lassign $sample ts outp outn vref ddum dout midp sump midn sumn midd sumd midm summ
+        lassign $sample ts outp outn vref midp sump midn sumn
         if {$ts > $from && $ts <= $to} {
             lappend window [list $ts [expr {$outp - $outn}] [expr {$outp - $vref}] [expr {$outn - $vref}] \
-                [expr {$ddum - $dout}] [expr {$midp - $sump}] [expr {$midn - $sumn}] \
-                [expr {$midd - $sumd}] [expr {$midm - $summ}]]
+                [expr {$midp - $sump}] [expr {$midn - $sumn}]]
         }
     }
     return $window
@@ -62,13 +59,8 @@ meas::figure leak_db [expr {20.0 * log10($gain_cm / $gain_df)}]
 set offsets [list [dict get $fit_cm offset] [dict get $fit_df offset]]
 meas::figure e_offset_mv [expr {1e3 * abs([meas::worst $offsets])}]
 
-# offset of D, from the differential window, where the common mode is
-# constant; in the common-mode window D swings past its range at 16 kHz
-set d_df [lmap row $df {lindex $row 4}]
-meas::figure d_offset_mv [expr {1e3 * abs([meas::mean $d_df])}]
-
 # each T-switch midpoint less its summing node at the end of phi2
-foreach amplifier {xi10_p xi10_n ddt ddt_dummy} column {5 6 7 8} {
+foreach amplifier {xi10_p xi10_n} column {4 5} {
     set difference [lmap row [concat $cm $df] {lindex $row $column}]
     meas::figure mid_${amplifier}_mv [expr {1e3 * [meas::worst $difference]}]
 }

@@ -171,10 +171,10 @@ finding. L3 corrects the plan's own fix for DR2.
        off-state current or the float time cut further in 2 kHz mode.
      - Now: every T-switch holds its midpoint on its own 1 pF capacitor,
        with both devices 0.15/0.13 um. The cmleak bench prints e_offset (a
-       project row at every corner in both modes, 10 samples), the offset
-       of D and each midpoint less its summing node at the end of phi2.
-       e_offset is met at 16 kHz and stays pending at 2 kHz with its figure
-       after three recorded attempts ("Palvane runs outside CI", section 4).
+       project row at every corner in both modes, 10 samples) and each
+       midpoint less its summing node at the end of phi2, and the doffset
+       bench prints the same for the derivative stage with the offset of D
+       (a stretch row, 10 samples). e_offset is met at every corner.
    * - L4
      - The power bench read the logic's switching as leakage.
      - moderate
@@ -186,8 +186,8 @@ finding. L3 corrects the plan's own fix for DR2.
        comparator.
      - moderate
      - The real comparators as loads, once the channel runs.
-     - Now: cmleak, gain and settle load each output pair with its
-       comparator, and cmleak runs the derivative stage too.
+     - Now: cmleak, gain, settle and doffset load each output pair with
+       its comparator.
    * - L6
      - The stability bench's operating point converged only through the
        transient fallback.

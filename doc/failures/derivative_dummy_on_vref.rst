@@ -2,7 +2,7 @@ Derivative dummy read the ripple of vref
 ========================================
 
 Symptom
-   The offset of D printed by the cmleak bench was about 6 mV at tt in
+   The offset of D, then printed by the cmleak bench, was about 6 mV at tt in
    16 kHz mode in every mismatch sample, against a D of 32 mV peak, and
    0.4 mV at 2 kHz. In the first DAC scale runs, steps that alternated in
    sign read the scale 4 % to 5 % apart from steps of one sign.
