@@ -40,23 +40,14 @@ meas::figure xi10_gain $gain
 meas::figure xi10_err_pct [expr {100.0 * abs($gain / $ideal - 1.0)}]
 
 # extracted coupling of each side, from the netlist that the run simulated
-set handle [open [file join $dir cells.spice]]
-set lines [split [read $handle] \n]
+set netlist [file join $dir cells.spice]
+set handle [open $netlist]
+set extracted [regexp -line {^\*\s+xi10_stage, extracted by} [read $handle]]
 close $handle
 
-set inside 0
-set extracted 0
 set coupling [dict create p 0.0 n 0.0]
-foreach line $lines {
-    if {[regexp {^\*\s+xi10_stage, extracted by} $line]} {
-        set extracted 1
-    }
-    if {[regexp -nocase {^\.subckt\s+xi10_stage\s} $line]} {
-        set inside 1
-    } elseif {[regexp -nocase {^\.ends} $line]} {
-        set inside 0
-    }
-    if {!$inside || ![regexp {^Cw\S*\s+(\S+)\s+(\S+)\s+(\S+)\s*$} $line -> a b value]} {
+foreach line [bench::subckt_lines $netlist xi10_stage] {
+    if {![regexp {^Cw\S*\s+(\S+)\s+(\S+)\s+(\S+)\s*$} $line -> a b value]} {
         continue
     }
     foreach side {p n} {

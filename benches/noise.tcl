@@ -28,14 +28,8 @@ set f_low   [expr {$fs / 2}]
 # The capacitance that ngspice reports already includes m.
 # ------------------------------------------------------------------------------
 proc stage_capacitors {netlist} {
-    set text [read [set handle [open $netlist]]]
-    close $handle
-    set text [string map {"\n+" " "} $text]
-    if {![regexp {(?s)\.subckt xi10_stage .*?\.ends} $text body]} {
-        error "noise: no xi10_stage in $netlist"
-    }
     set caps {}
-    foreach line [split $body \n] {
+    foreach line [bench::subckt_lines $netlist xi10_stage] {
         set words [regexp -all -inline {\S+} $line]
         set kind [lindex $words 3]
         if {$kind in {cap_cmim cparasitic} && "sump" in [lrange $words 1 2]} {

@@ -102,3 +102,15 @@ proc bench::iterations {log} {
     }
     return $count
 }
+
+# Lines of subcircuit name in a netlist file, continuation lines joined,
+# from its .subckt line to its .ends.
+proc bench::subckt_lines {path name} {
+    set handle [open $path]
+    set text [string map {"\n+" " "} [read $handle]]
+    close $handle
+    if {![regexp -nocase "(?s)\\n\\.subckt\\s+$name\\s.*?\\n\\.ends" "\n$text" body]} {
+        error "no subcircuit $name in $path"
+    }
+    return [lrange [split $body \n] 1 end]
+}
