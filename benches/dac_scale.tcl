@@ -96,8 +96,9 @@ set result [dac::scale $clocks $codes $mode_seg $step]
 
 foreach sign {0 1} {
     foreach code $codes {
-        puts [format "code %s%-4d %9.5f us %+8.3f %%" [expr {$sign ? "-" : "+"}] $code \
-            [expr {1e6 * [dict get $result tau $sign $code]}] [dict get $result error $sign $code]]
+        puts [format "code %s%-4d %9.5f us %+8.3f %% %+8.4f lsb" [expr {$sign ? "-" : "+"}] $code \
+            [expr {1e6 * [dict get $result tau $sign $code]}] [dict get $result error $sign $code] \
+            [dict get $result lsb_error $sign $code]]
     }
 }
 meas::figure gain_diff [dict get $result gain]
@@ -111,3 +112,4 @@ if {!$mode_seg} {
     meas::figure segment_ratio [dict get $result segment_ratio]
 }
 meas::figure step_err_pct [expr {abs([dict get $result worst_pct])}]
+meas::figure linearity_lsb [expr {abs([dict get $result worst_lsb])}]

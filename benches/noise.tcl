@@ -24,26 +24,66 @@ set band_hi 1000.0
 set f_low   [expr {$fs / 2}]
 
 # ------------------------------------------------------------------------------
-# Capacitors on the p-side summing node, from the netlist
-# The capacitance that ngspice reports already includes m.
+# Capacitors on each summing node, from the netlist
 # ------------------------------------------------------------------------------
-proc stage_capacitors {netlist} {
+# Devices (cap_cmim, cparasitic) are read back from ngspice at the corner,
+# where the value includes m. Extracted wire capacitors are plain C lines
+# with their value in the netlist.
+proc summing_capacitors {netlist node} {
     set caps {}
     foreach line [bench::subckt_lines $netlist xi10_stage] {
         set words [regexp -all -inline {\S+} $line]
-        set kind [lindex $words 3]
-        if {$kind in {cap_cmim cparasitic} && "sump" in [lrange $words 1 2]} {
-            set other [lsearch -inline -not -exact [lrange $words 1 2] sump]
-            lappend caps [list [lindex $words 0] $other]
+        set nodes [lrange $words 1 2]
+        if {$node ni $nodes} {
+            continue
+        }
+        set other [lsearch -inline -not -exact $nodes $node]
+        if {[string match -nocase c* [lindex $words 0]]} {
+            lappend caps [list [lindex $words 0] $other wire [lindex $words 3]]
+        } elseif {[lindex $words 3] in {cap_cmim cparasitic}} {
+            lappend caps [list [lindex $words 0] $other device {}]
         }
     }
     if {[llength $caps] == 0} {
-        error "noise: no capacitor on sump in xi10_stage"
+        error "noise: no capacitor on $node in xi10_stage"
     }
     return $caps
 }
 
-set caps [stage_capacitors $env(SIGNOFF_NETLIST)]
+# Ports of the stage, as the frame below connects them
+proc port_nodes {netlist} {
+    set handle [open $netlist]
+    set text [string map {"\n+" " "} [read $handle]]
+    close $handle
+    if {![regexp -nocase {\n\.subckt\s+xi10_stage\s+([^\n]*)} "\n$text" -> ports]} {
+        error "noise: no xi10_stage header in $netlist"
+    }
+    set ports [regexp -all -inline {\S+} $ports]
+    set nets [list micp micn vref phi1 phi1b phi1e phi2 phi2b \
+        {*}[lrepeat 14 vref] outp outn vbp vcp vcn vdd 0]
+    if {[llength $ports] != [llength $nets]} {
+        error "noise: xi10_stage has [llength $ports] ports, the frame [llength $nets]"
+    }
+    set map {}
+    foreach port $ports net $nets {
+        dict set map [string tolower $port] $net
+    }
+    return $map
+}
+
+set caps [dict create sump [summing_capacitors $env(SIGNOFF_NETLIST) sump] \
+                      sumn [summing_capacitors $env(SIGNOFF_NETLIST) sumn]]
+set ports [port_nodes $env(SIGNOFF_NETLIST)]
+
+proc node {net} {
+    global ports
+    set net [string tolower $net]
+    if {[dict exists $ports $net]} {
+        set top [dict get $ports $net]
+        return [expr {$top eq "0" ? "0" : "v($top)"}]
+    }
+    return "v(xdut.$net)"
+}
 
 # ------------------------------------------------------------------------------
 # Common bench around the held stage
@@ -82,25 +122,42 @@ rmn    mns   micn 1k
 # 1. capacitor values at this corner
 # ------------------------------------------------------------------------------
 set deck "[frame reset].control\nop\n"
-foreach cap $caps {
-    lassign $cap name other
-    append deck "let c_$name = @c.xdut.$name.c1\[capacitance\]\n"
-    append deck "echo \"c_$name = \$&c_$name\"\n"
+dict for {sum list} $caps {
+    foreach cap $list {
+        lassign $cap name other kind value
+        if {$kind eq "device"} {
+            append deck "let c_$name = @c.xdut.$name.c1\[capacitance\]\n"
+            append deck "echo \"c_$name = \$&c_$name\"\n"
+        }
+    }
 }
 append deck ".endc\n.end\n"
 set log [bench::ngspice $dir noise_caps $deck]
 
+set total [dict create sump 0.0 sumn 0.0]
 set c1 0.0
 set c2 0.0
-set ctot 0.0
-foreach cap $caps {
-    lassign $cap name other
-    set value [bench::value $log c_$name]
-    set ctot [expr {$ctot + $value}]
-    switch -- $other {
-        botp { set c1 [expr {$c1 + $value}] }
-        fbp  { set c2 [expr {$c2 + $value}] }
+set charge {}
+dict for {sum list} $caps {
+    set terms {}
+    foreach cap $list {
+        lassign $cap name other kind value
+        if {$kind eq "device"} {
+            set value [bench::value $log c_$name]
+        }
+        dict set total $sum [expr {[dict get $total $sum] + $value}]
+        if {$sum eq "sump" && $other eq "botp"} {
+            set c1 [expr {$c1 + $value}]
+        }
+        if {$sum eq "sump" && $other eq "fbp"} {
+            set c2 [expr {$c2 + $value}]
+        }
+        set far [node $other]
+        if {$far ne "0"} {
+            lappend terms "[format %.6e $value] * $far"
+        }
     }
+    dict set charge $sum "[format %.6e [dict get $total $sum]] * [node $sum] - ([join $terms { + }])"
 }
 if {$c1 <= 0 || $c2 <= 0} {
     error "noise: C1 (sump to botp) or C2 (sump to fbp) not found"
@@ -109,10 +166,10 @@ if {$c1 <= 0 || $c2 <= 0} {
 # ------------------------------------------------------------------------------
 # 2. reset: frozen charge referred to x+ - x-
 # e = 5 (q_p - q_n), and e = 10 (x+ - x-), so the input sees (q_p - q_n) / 2.
+# Every capacitor on a summing node counts, the coupling between the two
+# summing nodes in both charges.
 # ------------------------------------------------------------------------------
-set ct [format %.6e $ctot]
-set ci [format %.6e $c1]
-set deck "[frame reset]bq q 0 v = ($ct * (v(xdut.sump) - v(xdut.sumn)) - $ci * (v(xdut.botp) - v(xdut.botn))) / (2 * $ci)
+set deck "[frame reset]bq q 0 v = (([dict get $charge sump]) - ([dict get $charge sumn])) / (2 * [format %.6e $c1])
 .control
 noise v(q) vmp dec 20 [format %g $f_low] 10g
 let total = onoise_total
@@ -150,6 +207,7 @@ set input_var [expr {$reset_rms ** 2 + ($amplify_rms / $gain) ** 2}]
 set band_share [expr {($band_hi - $band_lo) / ($fs / 2)}]
 
 meas::figure c1_ff [expr {$c1 * 1e15}]
+meas::figure sump_ff [expr {[dict get $total sump] * 1e15}]
 meas::figure reset_uv [expr {$reset_rms * 1e6}]
 meas::figure amplify_uv [expr {$amplify_rms / $gain * 1e6}]
 meas::figure sample_uvrms [expr {sqrt($input_var) * 1e6}]

@@ -282,13 +282,16 @@ for net, y in list(UPPER_Y.items()) + list(LOWER_Y.items()):
 # ------------------------------------------------------------------------------
 # Columns alternate p and n, so both arrays see the same gradient. Each column
 # has its own TopMetal1 strip (the top plates); p strips join a bus below the
-# array, n strips one above it. Dummies ring the array, their bottom plates
-# tied up to their own strip, so they are shorted and LVS drops them.
+# array, n strips one above it. Dummies ring the array. Those under a live
+# strip keep their bottom plates on vss, so no unit sees its own summing node
+# on a neighbouring Metal5 plate (the schematic carries them as dummy caps).
+# The two end columns are shorted on vss and LVS drops them.
 COLUMNS, ROWS = 18, 18
 DAC_Y = BAND_TOP + 6.0
 PLATE_HALF_W = DAC_UNIT / 2 + 0.6
 PLATE_HALF_H = 1.5
 STRIP_HALF = 0.82
+DUMMY_STUB = 1.125       # centre dummies' vss stub, above the centre row's tracks
 
 # active rows 1..16 by bit; row 9 holds the small bits and one dummy a side
 ROW_BITS = {}
@@ -329,8 +332,12 @@ for column in range(COLUMNS):
         bits = ROW_BITS.get(row)
         index = (column - 1) // 2 if side == "p" else (COLUMNS - 2 - column) // 2
         bit = bits[index] if bits and side else None
-        if bit is None:
+        if bit is None and side is None:
             square(VIA[5], cx, cy + 1.1, 0.42)
+            continue
+        if bit is None:
+            dummy_y = {0: DAC_Y + 0.2, ROWS - 1: cy}.get(row, cy + DUMMY_STUB)
+            square(VIA[4], cx, dummy_y, 0.19)
             continue
         # bottom plate down to its row track, p tracks below the centre line
         nets = sorted({b for b in bits if b is not None}, reverse=True)
@@ -357,11 +364,17 @@ for column in (0, COLUMNS - 1):
     cx = dac_center(column, 0)[0]
     square(VIA[4], cx, DAC_Y + 0.2, 0.19)
 
-# vss from the band up to the shield
-wire(3, 0, LOWER_Y["vss_low"], 0, SHIELD[0] + 0.3, 0.3)
+# vss from the band up through the shield to the centre and top dummies
+centre_y = dac_center(0, 9)[1] + DUMMY_STUB
+top_y = dac_center(0, ROWS - 1)[1]
+wire(3, 0, LOWER_Y["vss_low"], 0, top_y, 0.3)
 for y in (LOWER_Y["vss_low"], UPPER_Y["vss"]):
     via(2, 0, y)
+for y in (centre_y, top_y):
+    square(VIA[3], 0, y, 0.19)
 via(3, 0, SHIELD[0] + 0.3)
+wire(4, dac_center(8, 0)[0] - 0.1, centre_y, dac_center(9, 0)[0] + 0.1, centre_y, 0.2)
+wire(4, dac_center(1, 0)[0] - 0.1, top_y, dac_center(COLUMNS - 2, 0)[0] + 0.1, top_y, 0.3)
 
 # summing buses out to the risers
 rect(METAL[6], -RISER_X - 1.0, dac_sump_bus[0], dac_center(COLUMNS - 3, 0)[0] + STRIP_HALF, dac_sump_bus[1])

@@ -175,5 +175,27 @@ proc dac::scale {clocks codes mode_seg step} {
     }
     dict set result worst_pct [meas::worst $errors]
     dict set result h [meas::mean $times]
+    dict set result worst_lsb [Linearity result $codes]
     return $result
+}
+
+# Each code's delay against its share of the full code of the same sign,
+# in steps of that full code. The full code's own error is the scale error,
+# so what is left is the array's linearity.
+proc dac::Linearity {resultName codes} {
+    upvar 1 $resultName result
+    set full [meas::largest $codes]
+    set deviations {}
+    foreach sign {0 1} {
+        set lsb [expr {[dict get $result tau $sign $full] / double($full)}]
+        if {$lsb == 0} {
+            error "dac: full code $full of sign $sign balances no delay"
+        }
+        foreach code $codes {
+            set deviation [expr {[dict get $result tau $sign $code] / $lsb - $code}]
+            dict set result lsb_error $sign $code $deviation
+            lappend deviations $deviation
+        }
+    }
+    meas::worst $deviations
 }

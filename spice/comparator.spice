@@ -10,20 +10,22 @@
 
 * tail and input pair
 xtail tail strobe vss  vss sg13_lv_nmos w=4u    l=0.13u       ; pulls the tail down within the strobe edge
-xinp  xa   inp    tail vss sg13_lv_nmos w=16u   l=1u    ng=2  ; 16 um2 for about 1 mV threshold sigma, wide for speed at 0.3 V input
-xinn  xb   inn    tail vss sg13_lv_nmos w=16u   l=1u    ng=2
+xinp  xa   inp    tail vss sg13_lv_nmos w=28u   l=1.4u  ng=2  ; 39 um2 for 0.9 mV sigma of the pair, wide for speed at 0.3 V input
+xinn  xb   inn    tail vss sg13_lv_nmos w=28u   l=1.4u  ng=2
 
 * cross-coupled pairs
-xnn   on   op     xa   vss sg13_lv_nmos w=4u    l=1u          ; long for matching, its offset counts at about a third
-xnp   op   on     xb   vss sg13_lv_nmos w=4u    l=1u
+xnn   on   op     xa   vss sg13_lv_nmos w=8u    l=1u          ; its offset counts at 0.2; l=2u took 11 ns to decide at ss_cold
+xnp   op   on     xb   vss sg13_lv_nmos w=8u    l=1u
 xpn   on   op     vdd  vdd sg13_lv_pmos w=2u    l=1u
 xpp   op   on     vdd  vdd sg13_lv_pmos w=2u    l=1u
 
 * reset to vdd while strobe is low
-xra   xa   strobe vdd  vdd sg13_lv_pmos w=0.15u l=0.5u        ; weak, so it hardly fights the pair on the strobe edge
-xrb   xb   strobe vdd  vdd sg13_lv_pmos w=0.15u l=0.5u
-xrn   on   strobe vdd  vdd sg13_lv_pmos w=0.15u l=0.5u
-xrp   op   strobe vdd  vdd sg13_lv_pmos w=0.15u l=0.5u
+* The resets still conduct on the strobe edge, so their mismatch enters the
+* offset (about 0.8 mV sigma at ff_hot with l=0.5u). Longer is weaker.
+xra   xa   strobe vdd  vdd sg13_lv_pmos w=0.15u l=0.75u
+xrb   xb   strobe vdd  vdd sg13_lv_pmos w=0.15u l=0.75u
+xrn   on   strobe vdd  vdd sg13_lv_pmos w=0.15u l=0.75u
+xrp   op   strobe vdd  vdd sg13_lv_pmos w=0.15u l=0.75u
 
 * ------------------------------------------------------------------------------
 * Output latch

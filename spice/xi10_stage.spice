@@ -50,6 +50,7 @@ xdp3   sump dacp3 cap_cmim w=1.15u l=1.15u m=8
 xdp4   sump dacp4 cap_cmim w=1.15u l=1.15u m=16
 xdp5   sump dacp5 cap_cmim w=1.15u l=1.15u m=32
 xdp6   sump dacp6 cap_cmim w=1.15u l=1.15u m=64
+xddp   sump vss   cap_cmim w=1.15u l=1.15u m=17  ; dummy ring and centre unit under the p strips
 
 xampp  sump outp vbp vcp vcn vdd vss cascode_inverter
 
@@ -85,6 +86,7 @@ xdn3   sumn dacn3 cap_cmim w=1.15u l=1.15u m=8
 xdn4   sumn dacn4 cap_cmim w=1.15u l=1.15u m=16
 xdn5   sumn dacn5 cap_cmim w=1.15u l=1.15u m=32
 xdn6   sumn dacn6 cap_cmim w=1.15u l=1.15u m=64
+xddn   sumn vss   cap_cmim w=1.15u l=1.15u m=17
 
 xampn  sumn outn vbp vcp vcn vdd vss cascode_inverter
 

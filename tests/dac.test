@@ -153,6 +153,31 @@ test scale-8 {a garbled sample fails} -body {
     dac::scale $list $codes 1 $step
 } -returnCodes error -match glob -result *
 
+test scale-10 {a uniform scale error leaves the linearity at zero} -body {
+    set scale {}
+    foreach sign {0 1} {
+        foreach code $codes {
+            dict set scale [list $sign $code] 1.02
+        }
+    }
+    set result [dac::scale [clocks $scale] $codes 1 $step]
+    list [within [dict get $result worst_pct] 2.0 1e-6] \
+        [within [dict get $result worst_lsb] 0.0 1e-6]
+} -result {ok ok}
+
+test scale-11 {bits 2 and 3 exchanged read four steps off} -body {
+    set result [dac::scale [clocks {{0 4} 2.0 {0 8} 0.5 {1 4} 2.0 {1 8} 0.5}] $codes 1 $step]
+    list [within [dict get $result lsb_error 0 4] 4.0 1e-6] \
+        [within [dict get $result lsb_error 1 8] -4.0 1e-6] \
+        [within [expr {abs([dict get $result worst_lsb])}] 4.0 1e-6]
+} -result {ok ok ok}
+
+test scale-12 {one bit half a percent light, in steps of its own sign} -body {
+    set result [dac::scale [clocks {{1 64} 0.995}] $codes 1 $step]
+    list [within [dict get $result lsb_error 1 64] -0.32 1e-6] \
+        [within [dict get $result lsb_error 0 64] 0.0 1e-6]
+} -result {ok ok}
+
 test scale-9 {no differential input at code zero fails} -body {
     set list [lmap clock [clocks] {dict replace $clock diff 0.0}]
     dac::scale $list $codes 1 $step
