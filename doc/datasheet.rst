@@ -63,15 +63,17 @@ cascode_inverter   input nMOS 1/4 um, nMOS cascode 2/8 um, pMOS cascode 2/1 um,
 xi10_stage         two amplifiers, C1 = 5 x 0.2 pF and C2 = 0.2 pF a side, input
                    and feedback transmission gates, reset T-switch of two
                    0.15/0.13 um nMOS with a 1 pF midpoint hold, both 7-bit DAC
-                   arrays of 2.168 fF units; drawn (section 5)
-xi00_derivative    two amplifiers; C1d of 16 x 41.9 fF in eight segments (seven
-                   parked on vref at 2 kHz), C2d = 46 units, T-switches as in
-                   xi10_stage; the dummy's C1d plates sit on vss
+                   arrays of 2.168 fF units with 17 dummy units on each summing
+                   node; drawn (section 5)
+xi00_derivative    two amplifiers; C1d of 16 x 42.3 fF in eight segments (seven
+                   parked on vref at 2 kHz), C2d = 46 units and their 10 fF
+                   wiring share, T-switches as in xi10_stage; the dummy's C1d
+                   plates sit on vss
 dac_switches       per bit and side a plate switch onto vref or the side's bus;
                    the buses rest on vref in phi1 and carry dout or ddum by sign
                    in phi2
-comparator         StrongARM latch with 16 um2 input devices and a NOR output
-                   latch
+comparator         StrongARM latch with 39 um2 input devices (28/1.4 um) and a
+                   NOR output latch
 bias_mirror        IBIAS mirror, 4:1 mode ratio, cascode biases from a replica on
                    an rhigh resistor, decoupling of every bias line
 reference_divider  vref = VDD/2 from 2 x 2.4 Mohm rhigh with 20 pF
@@ -108,10 +110,13 @@ The project holds the hold at three decision times or more and both gaps at
 ---------
 
 The xi10 core is drawn by a KLayout script from the kit's PCells and is
-184.0 um by 115.7 um. C1 and C2 of both sides form one row of twelve units
+184.0 um by 115.1 um. C1 and C2 of both sides form one row of twelve units
 with common centroids, the two DAC arrays are interleaved column by column
 inside a ring of dummy units, and the amplifiers, switches and T-switches
-lie in one row below. Each summing node runs on TopMetal1 away from its
+lie in one row below. Each dummy under a live column has its bottom plate
+on vss, so that no unit sits beside a plate on its own summing node, and
+every unit carries the same 0.22 fF of its column's TopMetal1 strip. C2d
+carries that share as well, which keeps the DAC step. Each summing node runs on TopMetal1 away from its
 output, with grounded Metal4 and vss tracks where they meet. The table gives
 the extracted coupling (signoff extract, capacitance only).
 

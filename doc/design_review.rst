@@ -73,9 +73,10 @@ The table lists each finding with its failing case, severity and fix.
      - moderate
      - Input pair of at least 16 um2 (1 mV one sigma); the model carries the
        offset.
-     - Now: the comparator's input pair is 16 um2 a side; a scratch run of
-       ten mismatch samples at tt gave -1.3 mV mean and 1.6 mV sigma. Later:
-       that run as a bench and a figure, and the model's stretch row.
+     - Now: the comparator bench (10 mismatch samples at every corner) and
+       the project row comparator_offset, at most 3 mV. The pair is 39 um2 a
+       side, since 16 um2 gave 1.38 mV sigma for the pair's difference.
+       Later: the model's stretch row.
    * - DR7
      - The plan's noise total was mis-added.
      - moderate
@@ -105,8 +106,11 @@ is entered in the project's own terms.
      - serious
      - Drive each bit and full code in both polarities and both modes on
        transistors and hold each step to k x 0.2277 us.
-     - Open: the DAC-scale bench is listed in the pending list and not built
-       yet.
+     - Now: the dac_scale bench drives each bit and the full code in both
+       polarities and modes on the extracted core (row dac_scale, pending
+       with its figures), prints the C1d segment ratio at 2 kHz, and holds
+       each bit to its binary share of the full code (row dac_linearity).
+       The fault with bits 2 and 3 exchanged is caught by dac_linearity.
    * - R2
      - An offset of e larger than the error at the dither codes stalls the
        loop near zero, and the model fed that offset stalls the same way, so

@@ -38,3 +38,32 @@ Fix
    yet, so its schematic carries the same share as a 10 fF wire load across
    C2d, and the C1d unit went from 5.23 um to 5.255 um to take up the last
    1 % (the derivative's finite gain and C1's own wiring).
+
+   The table gives the attempts, each with dac_scale (signoff sim, both
+   modes) on the extracted core. The first took the plates to the MIM's own
+   enclosure and was read in the extraction only.
+
+   ========================================  ==================  ==================
+   Attempt                                   16 kHz              2 kHz
+   ========================================  ==================  ==================
+   First drawn array                         14.0 / 12.7 / 15.5  14.1 / 13.2 / 15.0
+   Plates 2.35 um tall                       dacp6 to sump 17.1 fF (extraction only)
+   Dummies on vss, C2d share 10 fF           1.13 (tt)           2.26 (tt)
+   C1d unit 5.205 um                         2.05 (tt)           2.86 (tt)
+   C1d unit 5.255 um                         0.26 / 1.04 / 1.01  1.45 / 2.13 / 1.17
+   ========================================  ==================  ==================
+
+   Figures are the worst step error in percent at tt / ss_cold / ff_hot.
+   The 5.205 um unit moved the step the wrong way, because the balanced
+   delay grows with the derivative's gain. With the 5.255 um unit every
+   code at tt in 16 kHz mode lies within 0.26 % of its step, and each bit
+   agrees with its binary share of the full code within 0.05 steps at every
+   corner and in both modes (dac_linearity). The row is still missed for
+   two reasons that were not separated. The whole scale moves by about
+   -0.9 % at ss_cold and +0.9 % at ff_hot, and in 2 kHz mode code 1 alone
+   departs from the other codes by -1.0 % to +2.6 % of its step. The 2 kHz run
+   with the 5.205 um unit, repeated at tt with reltol 1e-5, moved codes +1
+   and -1 by 0.35 % and 0.22 % and the full code by 0.001 %, so the
+   simulator's tolerance is not the whole of it. dac_scale stays in the
+   pending list with these figures.
+

@@ -47,3 +47,12 @@ Solver tolerance in 2 kHz mode
    default chgtol and was dropped. That ramp run also suggested that the
    derivative lags a ramp by about 2 us (D about 7 mV short at tt, 16 kHz);
    it was one run and is not confirmed.
+
+Noise bench on the extracted core
+   The noise bench summed only the capacitor devices on each summing node,
+   so on the extracted core it left out the wire capacitors (54 fF to vss
+   and 90 fF between the two summing nodes). It now reads every capacitor
+   on both summing nodes and takes the frozen charge of each node against
+   every far node, the coupling between the two summing nodes in both. The
+   figure at tt is 35.7 uVrms with this change and the DAC dummies of the
+   same commit, against 33.8 uVrms before both.
