@@ -90,17 +90,17 @@ eight long-channel inverters and then falls, phi1e rises with it, and phi1
 and the logic clock rise after the non-overlap gap. At the falling edge phi1e
 falls at once, which is the sampling instant, phi1 falls after the same
 chain, and phi2 rises after the gap. The table gives the clock bench's
-figures on the schematic, with the decision time of a comparator for a
-10 uV input on the same strobe.
+figures from the clean-clone CI run of commit e7f27d8 (extracted xi10 core),
+with the decision time of a comparator for a 10 uV input on the same strobe.
 
 ==========================  =======  =======  =======
 Figure                      tt       ss_cold  ff_hot
 ==========================  =======  =======  =======
-Hold after strobe (ns)      18.2     21.5     17.6
-Decision for 10 uV (ns)     4.95     6.61     4.46
-Hold over decision          3.68     3.25     3.94
-Shorter gap (ns)            4.08     5.12     3.65
-phi1e ahead of phi1 (ns)    19.1     22.5     18.2
+Hold after strobe (ns)      18.5     22.0     17.8
+Decision for 10 uV (ns)     4.64     6.62     4.63
+Hold over decision          3.99     3.32     3.84
+Shorter gap (ns)            4.41     5.67     3.88
+phi1e ahead of phi1 (ns)    19.2     22.8     18.4
 ==========================  =======  =======  =======
 
 The project holds the hold at three decision times or more and both gaps at
@@ -118,19 +118,20 @@ on vss, so that no unit sits beside a plate on its own summing node, and
 every unit carries the same 0.22 fF of its column's TopMetal1 strip. C2d
 carries that share as well, which keeps the DAC step. Each summing node runs on TopMetal1 away from its
 output, with grounded Metal4 and vss tracks where they meet. The table gives
-the extracted coupling (signoff extract, capacitance only).
+the extracted coupling (signoff extract, capacitance only, in the CI run of
+commit e7f27d8).
 
 =================  =========
 Net pair           Coupling
 =================  =========
 sump to outp       0.047 fF
 sumn to outn       0.014 fF
-sump to sumn       90.1 fF
+sump to sumn       83.6 fF
 =================  =========
 
-The 90 fF between the two summing nodes comes from the adjacent DAC columns.
+The 84 fF between the two summing nodes comes from the adjacent DAC columns.
 Both nodes are held at their trip points in phi2, so it loads each side's
-feedback factor by a few percent and leaves the gain within 0.65 % (gain,
+feedback factor by a few percent and leaves the gain within 0.70 % (gain,
 every corner, extracted).
 
 .. image:: layout_xi10_stage.png

@@ -101,15 +101,15 @@ each corner.
 =========================  ==========  ===========  ==========  ==========  =========
 Figure (bench)             ss_hot      ff_cold_low  ss_bcs      ff_wcs      Limit
 =========================  ==========  ===========  ==========  ==========  =========
-clock.hold_margin          3.52        3.76         3.35        3.97        >= 3
-clock.gap_ns               6.50        4.21         5.58        3.91        >= 3
+clock.hold_margin          3.58        4.12         3.31        3.85        >= 3
+clock.gap_ns               6.51        4.21         5.60        3.91        >= 3
 gain.xi10_err_pct          0.631       0.470        0.557       0.652       <= 2
 settle.xi10_pct            0.035       0.023        0.050       0.066       <= 0.1
 settle.ddt_pct             0.055       0.031        0.065       0.222       <= 0.1
 stability.xi10_pm_deg      87.97       87.54        87.04       87.85       >= 60
 stability.ddt_pm_deg       89.12       88.89        88.43       89.15       >= 60
 stability.a0_min_db        44.96       54.32        61.72       51.76       >= 72
-comparator.offset_mv        2.84        2.69         2.34        3.79        <= 3
+comparator.offset_mv       1.99        1.89         1.64        2.71        <= 3
 =========================  ==========  ===========  ==========  ==========  =========
 
 The first gain run at ff_wcs in 2 kHz mode stopped with "timestep too small"
@@ -118,9 +118,14 @@ The bench phases now carry unloaded sources whose corners lead every strobe
 rise and phi1e fall by 1 us, 100 ns and 10 ns, and the run above completed
 with them.
 
-The comparator figure is the worst of 10 mismatch samples on its schematic.
-It misses 3 mV at ff_wcs as it does at ff_hot, where comparator_offset
-stands in the pending list. The dac_scale bench was not run at the crossing
+The clock and comparator rows were run again after the comparator's input
+pair was enlarged (commit e7f27d8), and the other rows are from the circuit
+before that change. The comparator figure is the worst of 10 mismatch
+samples on its schematic. At ss_bcs one trial of sample 3 stopped with
+"timestep too small" at a strobe fall, so that figure is the worst of the
+nine complete samples, and the case stands in the pending list. Before the
+change the comparator read 2.84, 2.69, 2.34 and 3.79 mV at the four
+corners. The dac_scale bench was not run at the crossing
 corners, because it misses its row at the sign-off corners on the drawn
 core already.
 

@@ -57,13 +57,25 @@ Fix
    The 5.205 um unit moved the step the wrong way, because the balanced
    delay grows with the derivative's gain. With the 5.255 um unit every
    code at tt in 16 kHz mode lies within 0.26 % of its step, and each bit
-   agrees with its binary share of the full code within 0.05 steps at every
-   corner and in both modes (dac_linearity). The row is still missed for
-   two reasons that were not separated. The whole scale moves by about
-   -0.9 % at ss_cold and +0.9 % at ff_hot, and in 2 kHz mode code 1 alone
-   departs from the other codes by -1.0 % to +2.6 % of its step. The 2 kHz run
+   agrees with its binary share of the full code within 0.05 steps in these
+   runs (dac_linearity, read at 16 kHz at every corner and at 2 kHz at tt).
+   In the CI run below, the full code at ff_hot in 2 kHz mode read 0.5 %
+   short of the bits' sum, so bit 6 was 0.34 steps off its share there. The row is still missed for
+   two reasons. The whole scale moves by about -0.9 % at ss_cold and +0.9 %
+   at ff_hot. The kit's capacitor corners scale both the MIM area term and
+   the cparasitic device by 1.1 (wcs, ss_cold) or 0.9 (bcs, ff_hot), but
+   the extracted wiring of the DAC units is written as plain capacitors that
+   stay fixed, so C2d's share moves with the corner and the DAC unit's share
+   does not. That accounts for 0.8 % of the move, by the capacitor values
+   alone. In 2 kHz mode code 1 alone departs from the other codes by 1 % to
+   3 % of its step, about 8 uV of e, and its sign changed between two runs
+   of nearly the same circuit (at ff_hot, +1 read 0.35 % long in the run
+   above and 2.2 % short in the CI run after the comparator's change), which
+   was not traced. The 2 kHz run
    with the 5.205 um unit, repeated at tt with reltol 1e-5, moved codes +1
    and -1 by 0.35 % and 0.22 % and the full code by 0.001 %, so the
-   simulator's tolerance is not the whole of it. dac_scale stays in the
-   pending list with these figures.
+   simulator's tolerance is not the whole of it. The clean-clone CI run of
+   commit e7f27d8 read 0.21 / 1.05 / 0.96 % at 16 kHz and 1.38 / 1.66 /
+   2.80 % at 2 kHz, and dac_scale stays in the pending list with those
+   figures.
 

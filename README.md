@@ -31,32 +31,34 @@ the design review and a note on every design failure met so far are in
 The table gives each figure with the bench, corner and netlist that made it.
 "Extracted" means the drawn xi10 core with every other block as its
 schematic. The figures come from one whole sign-off of a clean clone of
-commit d435028 through `.ci/run` (106 minutes, SIGNOFF PASS on signoff/xi10_stage.toml and SIGNOFF OPEN on signoff/palvane.toml with every miss on the pending list), except where a row names another
-run. Rows that are not met or not built stand in `signoff/pending`, which
+commit e7f27d8 through `.ci/run` (106 minutes, SIGNOFF PASS on
+signoff/xi10_stage.toml and SIGNOFF OPEN on signoff/palvane.toml with every
+miss on the pending list), except where a row names another run. Rows that are not met or not built stand in `signoff/pending`, which
 sign-off prints with their reasons.
 
 | Figure | Limit | Result | Bench, corner, netlist |
 |---|---|---|---|
-| ITD error after convergence | at most 0.5 us | 0.018 us (code 104 against 104, dithering 101 to 104) | channel, tt, extracted |
-| ITD error after convergence, slow and fast corners | at most 0.5 us (project row) | 0.007 / 0.185 us (codes 104 / 92) | channel, ss_cold / ff_hot, extracted |
+| ITD error after convergence | at most 0.5 us | 0.007 us (code 104 against 104, dithering 103 to 104) | channel, tt, extracted |
+| ITD error after convergence, slow and fast corners | at most 0.5 us (project row) | 0.007 / 0.005 us (codes 104 / 104) | channel, ss_cold / ff_hot, extracted |
 | Logic slips of the channel | at most 0 (project row) | 0 / 0 / 0 | channel, tt / ss_cold / ff_hot, extracted |
-| Newton iterations a clock of the channel | at most 3000 (project row) | 5912 / 5835 / 5462 | channel, tt / ss_cold / ff_hot, extracted; not met |
+| Newton iterations a clock of the channel | at most 3000 (project row) | 6090 / 5994 / 5689 | channel, tt / ss_cold / ff_hot, extracted; not met |
 | ITD error with the microphones' DC levels 0.1 mV apart | none (design review R3) | 0.185 us (code 92) | channel, tt, schematic (commit be57133), outside CI |
-| phi2 hold over a comparator's decision time for 10 uV | at least 3 (project row) | 3.75 / 3.36 / 3.98 | clock, tt / ss_cold / ff_hot, extracted |
+| phi2 hold over a comparator's decision time for 10 uV | at least 3 (project row) | 3.99 / 3.32 / 3.84 | clock, tt / ss_cold / ff_hot, extracted |
 | Non-overlap gap of phi1 and phi2 | at least 3 ns (project row) | 4.41 / 5.67 / 3.88 ns | clock, tt / ss_cold / ff_hot, extracted |
-| xi10 input noise, 100 Hz to 1 kHz, 16 kHz (estimate) | at most 100 uVrms | 33.8 / 69.1 / 45.6 uVrms | noise, tt / ss_cold / ff_hot, extracted |
-| Gradient gain error | at most 2 % | 0.49 / 0.50 / 0.65 % worst of both modes | gain, tt / ss_cold / ff_hot, extracted |
-| Gradient gain error of the drawn core alone | at most 2 % | 0.49 / 0.50 / 0.65 % worst of both modes | core_gain, tt / ss_cold / ff_hot, extracted (signoff/xi10_stage.toml, SIGNOFF PASS) |
+| xi10 input noise, 100 Hz to 1 kHz, 16 kHz (estimate) | at most 100 uVrms | 35.7 / 69.6 / 47.6 uVrms | noise, tt / ss_cold / ff_hot, extracted |
+| Gradient gain error | at most 2 % | 0.50 / 0.51 / 0.70 % worst of both modes | gain, tt / ss_cold / ff_hot, extracted |
+| Gradient gain error of the drawn core alone | at most 2 % | 0.50 / 0.51 / 0.70 % worst of both modes | core_gain, tt / ss_cold / ff_hot, extracted (signoff/xi10_stage.toml, SIGNOFF PASS) |
 | Extracted coupling, summing node to output | at most 1 fF a side (design review DR1) | 0.047 fF (p), 0.014 fF (n) | gain, extracted |
-| Common-mode leakthrough, 10 mismatch samples | at most -40 dB | -75.9 / -73.1 / -75.8 dB worst of both modes | cmleak, tt / ss_cold / ff_hot, extracted |
-| Offset of e, 10 mismatch samples | at most 2 mV (project row) | 1.78 / 1.65 / 1.77 mV worst (2 kHz) | cmleak, tt / ss_cold / ff_hot, extracted |
-| Offset of D, 10 mismatch samples | none | 1.50 / 1.19 / 3.88 mV worst (2 kHz) | cmleak, tt / ss_cold / ff_hot, extracted |
-| Settling at the strobe, xi10 and derivative | at most 0.1 % | 0.034 % and 0.053 % worst of both modes | settle, ss_cold, extracted |
+| Common-mode leakthrough, 10 mismatch samples | at most -40 dB | -75.7 / -73.0 / -73.7 dB worst of both modes | cmleak, tt / ss_cold / ff_hot, extracted |
+| Offset of e, 10 mismatch samples | at most 2 mV (project row) | 1.76 / 1.05 / 1.78 mV worst (2 kHz) | cmleak, tt / ss_cold / ff_hot, extracted |
+| Offset of D, 10 mismatch samples | at most 3.2 mV (stretch row) | 0.99 / 1.05 / 1.45 mV worst (2 kHz) | doffset, tt / ss_cold / ff_hot, extracted |
+| Settling at the strobe, xi10 and derivative | at most 0.1 % | 0.025 % and 0.050 % worst of both modes | settle, ss_cold, extracted |
 | Phase margin, both amplifiers | at least 60 deg | 87.4 deg worst | stability, all corners, both modes, schematic |
 | Open-loop gain over the output swing | at least 72 dB (project row) | 48.1 dB worst (ss_cold, 2 kHz), 64.9 dB at mid-rail (tt, 16 kHz) | stability, all corners, schematic; not met |
-| Comparator input offset, 10 mismatch samples | at most 3 mV (project row) | 2.91 / 2.34 / 3.79 mV | comparator, tt / ss_cold / ff_hot, schematic; not met at ff_hot |
-| DAC step against k x 0.2277 us | at most 1 % (project row) | 14.0 / 12.7 / 15.5 % (16 kHz), 14.1 / 13.1 / 15.1 % (2 kHz) | dac_scale, tt / ss_cold / ff_hot, extracted; not met |
-| Power at 16 kHz | at most 10 uW | 2.01 uW | power, tt, extracted and gate-level logic |
+| Comparator input offset, 10 mismatch samples | at most 3 mV (project row) | 2.04 / 1.64 / 2.71 mV | comparator, tt / ss_cold / ff_hot, schematic |
+| DAC step against k x 0.2277 us | at most 1 % (project row) | 0.21 / 1.05 / 0.96 % (16 kHz), 1.38 / 1.66 / 2.80 % (2 kHz) | dac_scale, tt / ss_cold / ff_hot, extracted; not met |
+| DAC bit against its share of the full code | at most 0.5 steps (project row) | 0.029 / 0.029 / 0.34 steps worst of both modes | dac_scale, tt / ss_cold / ff_hot, extracted |
+| Power at 16 kHz | at most 10 uW | 2.03 uW | power, tt, extracted and gate-level logic |
 | Power at 2 kHz | at most 3 uW | 1.11 uW | power, tt, extracted and gate-level logic |
 
 The power divides as the table shows (power, tt, extracted, same run).
@@ -64,17 +66,17 @@ The power divides as the table shows (power, tt, extracted, same run).
 | Part | 16 kHz | 2 kHz |
 |---|---|---|
 | Signal path, bias, reference and DAC | 1.889 uW | 1.073 uW |
-| Comparators | 0.011 uW | 0.002 uW |
+| Comparators | 0.022 uW | 0.004 uW |
 | clock_phases | 0.048 uW | 0.009 uW |
 | Gate-level logic | 0.066 uW | 0.028 uW |
 
-The DAC scale misses its row on the drawn core because each column's
-top-plate strip crosses the units' bottom plates, which adds 12 % to 17 % to
-every bit; on the schematic core the same bench reads 0.55 % at tt in 16 kHz
-mode. The cmleak figures above (leak, offset of e, offset of D) come from that
-run, where the cmleak bench still carried the derivative stage. Without it, two
-samples at ff_hot read the offset of e 0.05 mV to 0.3 mV lower. The offset of D now has its own bench (doffset), which was
-run at ff_hot only after that (0.40 mV worst of two samples in 2 kHz mode).
+The DAC scale misses its row at ss_cold and in 2 kHz mode. The kit's
+capacitor corners scale the cparasitic that stands for C2d's wiring share,
+while the extracted wiring of the DAC units stays fixed, which moves the
+scale by about 0.8 % at ss_cold and ff_hot. In 2 kHz mode code 1 alone reads
+1.4 % to 2.8 % off the other codes, which is about 8 uV of e and was not
+traced. The bits agree with their binary shares of the full code (DAC bit
+row above).
 
 ## Tools
 
