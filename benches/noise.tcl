@@ -29,9 +29,9 @@ set f_low   [expr {$fs / 2}]
 # Devices (cap_cmim, cparasitic) are read back from ngspice at the corner,
 # where the value includes m. Extracted wire capacitors are plain C lines
 # with their value in the netlist.
-proc summing_capacitors {netlist node} {
+proc summing_capacitors {lines node} {
     set caps {}
-    foreach line [bench::subckt_lines $netlist xi10_stage] {
+    foreach line $lines {
         set words [regexp -all -inline {\S+} $line]
         set nodes [lrange $words 1 2]
         if {$node ni $nodes} {
@@ -51,14 +51,11 @@ proc summing_capacitors {netlist node} {
 }
 
 # Ports of the stage, as the frame below connects them
-proc port_nodes {netlist} {
-    set handle [open $netlist]
-    set text [string map {"\n+" " "} [read $handle]]
-    close $handle
-    if {![regexp -nocase {\n\.subckt\s+xi10_stage\s+([^\n]*)} "\n$text" -> ports]} {
-        error "noise: no xi10_stage header in $netlist"
+proc port_nodes {header} {
+    if {![string match -nocase ".subckt *" $header]} {
+        error "noise: no .subckt line at the head of xi10_stage"
     }
-    set ports [regexp -all -inline {\S+} $ports]
+    set ports [lrange [regexp -all -inline {\S+} $header] 2 end]
     set nets [list micp micn vref phi1 phi1b phi1e phi2 phi2b \
         {*}[lrepeat 14 vref] outp outn vbp vcp vcn vdd 0]
     if {[llength $ports] != [llength $nets]} {
@@ -71,9 +68,9 @@ proc port_nodes {netlist} {
     return $map
 }
 
-set caps [dict create sump [summing_capacitors $env(SIGNOFF_NETLIST) sump] \
-                      sumn [summing_capacitors $env(SIGNOFF_NETLIST) sumn]]
-set ports [port_nodes $env(SIGNOFF_NETLIST)]
+set lines [bench::subckt_lines $env(SIGNOFF_NETLIST) xi10_stage]
+set caps [dict create sump [summing_capacitors $lines sump] sumn [summing_capacitors $lines sumn]]
+set ports [port_nodes [lindex $lines 0]]
 
 proc node {net} {
     global ports
