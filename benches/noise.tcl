@@ -50,19 +50,21 @@ proc summing_capacitors {lines node} {
     return $caps
 }
 
-# Ports of the stage, as the frame below connects them
+# Nets of the frame below on the stage's ports, in port order
+set stage_nets [list micp micn vref phi1 phi1b phi1e phi2 phi2b \
+    {*}[lrepeat 14 vref] outp outn vbp vcp vcn vdd 0]
+
 proc port_nodes {header} {
+    global stage_nets
     if {![string match -nocase ".subckt *" $header]} {
         error "noise: no .subckt line at the head of xi10_stage"
     }
     set ports [lrange [regexp -all -inline {\S+} $header] 2 end]
-    set nets [list micp micn vref phi1 phi1b phi1e phi2 phi2b \
-        {*}[lrepeat 14 vref] outp outn vbp vcp vcn vdd 0]
-    if {[llength $ports] != [llength $nets]} {
-        error "noise: xi10_stage has [llength $ports] ports, the frame [llength $nets]"
+    if {[llength $ports] != [llength $stage_nets]} {
+        error "noise: xi10_stage has [llength $ports] ports, the frame [llength $stage_nets]"
     }
     set map {}
-    foreach port $ports net $nets {
+    foreach port $ports net $stage_nets {
         dict set map [string tolower $port] $net
     }
     return $map
@@ -86,7 +88,7 @@ proc node {net} {
 # Common bench around the held stage
 # ------------------------------------------------------------------------------
 proc frame {phase} {
-    global env vdd
+    global env vdd stage_nets
     if {$phase eq "reset"} {
         set levels {phi1 1 phi1b 0 phi1e 1 phi2 0 phi2b 1}
     } else {
@@ -108,10 +110,7 @@ rmn    mns   micn 1k
     dict for {pin level} $levels {
         append text "v$pin $pin 0 [expr {$level * $vdd}]\n"
     }
-    append text "xdut micp micn vref phi1 phi1b phi1e phi2 phi2b
-+ vref vref vref vref vref vref vref vref vref vref vref vref vref vref
-+ outp outn vbp vcp vcn vdd 0 xi10_stage
-"
+    append text "xdut $stage_nets xi10_stage\n"
     return $text
 }
 

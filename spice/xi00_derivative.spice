@@ -18,7 +18,7 @@ xfi4   fsbuf fsb   vdd vdd sg13_lv_pmos w=0.5u l=0.5u
 * C1d: eight segments, each half on x+ and half on x-, so it sees xcm
 * Gd = C1d/C2d = 6.72 sets one DAC step to 0.2277 us with cu = 2.168 fF.
 * The 5.255 um unit, 1 % over that, puts the step back on the extracted
-* xi10 core, where the derivative's finite gain and C1's own wiring took 1 %.
+* xi10 core, where it read 1 % short at tt (dac_scale).
 * segment 0 always on the inputs; 1 to 7 on vref at 2 kHz, where T is eight times longer
 xcd0p  sumd  micp  cap_cmim w=5.255u l=5.255u
 xcd0n  sumd  micn  cap_cmim w=5.255u l=5.255u

@@ -37,7 +37,7 @@ Fix
    unit to C2d, which is built of 46 such units. The derivative is not drawn
    yet, so its schematic carries the same share as a 10 fF wire load across
    C2d, and the C1d unit went from 5.23 um to 5.255 um to take up the last
-   1 % (the derivative's finite gain and C1's own wiring).
+   1 % that the step read short at tt, which was not split into its parts.
 
    The table gives the attempts, each with dac_scale (signoff sim, both
    modes) on the extracted core. The first took the plates to the MIM's own
