@@ -5,7 +5,9 @@
 # 192 clocks at 16 kHz of a 1 kHz, 100 mV tone at a known ITD, from reset.
 # The tone phase keeps the middle of every amplify phase 11.25 degrees away
 # from a zero of ds/dt, so no decision is a tie. Per clock it prints both
-# decisions, the code and e; the figures come last.
+# decisions, the code and e; the figures come last. PALVANE_TAU_US,
+# PALVANE_TONE_HZ, PALVANE_AMP_V and PALVANE_CLOCKS set other inputs for the
+# channel sweep.
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root scripts meas.tcl]
@@ -14,15 +16,23 @@ source [file join $root scripts bench.tcl]
 set dir     $env(SIGNOFF_DIR)
 set vdd     $env(SIGNOFF_VDD)
 
+# Bench parameters, by default the specification's case
+proc parameter {name default} {
+    global env
+    if {[info exists env($name)]} {
+        return $env($name)
+    }
+    return $default
+}
 set tclk     62.5e-6
-set nclk     192
-set ftone    1e3
-set amp      0.1
-set tau_us   [expr {[info exists env(PALVANE_TAU_US)] ? $env(PALVANE_TAU_US) : 1.480}]
+set nclk     [parameter PALVANE_CLOCKS 192]
+set ftone    [parameter PALVANE_TONE_HZ 1e3]
+set amp      [parameter PALVANE_AMP_V 0.1]
+set tau_us   [parameter PALVANE_TAU_US 1.480]
 set phase0   16.875
 set lsb_us   [expr {2 * 29.15 / 4096}]
-set last     64
-set options  [expr {[info exists env(PALVANE_SPICE_OPTIONS)] ? $env(PALVANE_SPICE_OPTIONS) : ""}]
+set last     [expr {min(64, $nclk)}]
+set options  [parameter PALVANE_SPICE_OPTIONS ""]
 
 # ------------------------------------------------------------------------------
 # Deck
@@ -33,6 +43,10 @@ foreach path [list $vvp $wrapper] {
     if {![file exists $path]} {
         error "channel: $path is missing (make cosim)"
     }
+}
+# ngspice lowercases the deck, the design's path for d_cosim included
+if {$root ne [string tolower $root]} {
+    error "channel: the project path $root has capitals, which d_cosim cannot open"
 }
 set handle [open $wrapper]
 set cosim [string map [list {$ROOT} $root] [read $handle]]
@@ -57,10 +71,6 @@ $cosim
 .param fs_khz = 16
 .include [file join $root benches frame.spice]
 
-* The default chgtol of 1e-14 C leaves the truncation error of every node
-* below about 10 fF unchecked, and a step grown across a gate edge there
-* can turn the solution to NaN, which no shorter step recovers from.
-.options chgtol=1e-15
 [expr {$options eq "" ? "" : ".options $options"}]
 
 vmp    mps   0 sin({vmid} $amp $ftone 0 0 $phase_p)
@@ -77,10 +87,13 @@ xlogic lclk rst_n err_pos ddt_pos
 +      itd0 itd1 itd2 itd3 itd4 itd5 itd6 itd7 itd8 itd9 itd10 itd11
 +      sgn m0 m1 m2 m3 m4 m5 m6 vdd 0 lms_cosim
 
+* ngspice lowers trtol to 1 when XSPICE devices are present. The analog
+* blocks here see the logic only through bridges with 1 ns edges between
+* breakpoints, so the analog default of 7 is restored.
 .control
 set wr_singlescale
 set wr_vecnames
-set xtrtol=3
+set xtrtol=7
 save [join $nodes { }]
 tran 1u $tstop
 rusage traniter
@@ -102,7 +115,8 @@ set seconds [expr {([clock milliseconds] - $started) / 1000.0}]
 # ------------------------------------------------------------------------------
 set data [bench::distinct [meas::read_table [file join $dir channel.dat]]]
 set samples [bench::strobe_samples $data $vdd v(xdut.strobe) {v(xdut.outp) v(xdut.outn) v(xdut.ddum) v(xdut.dout)}]
-if {[llength $samples] != $nclk} {
+set late [bench::strobe_samples $data $vdd v(xdut.strobe) {v(xdut.outp) v(xdut.outn)} 1e-9]
+if {[llength $samples] != $nclk || [llength $late] != $nclk} {
     error "channel: [llength $samples] strobes, expected $nclk"
 }
 
@@ -119,10 +133,14 @@ set e_list {}
 set previous 0
 set logic_slips 0
 set clock 0
-foreach sample $samples level $levels {
+set against 0
+set against_late 0
+foreach sample $samples late_sample $late level $levels {
     incr clock
     lassign $sample ts outp outn ddum dout
+    lassign $late_sample -> late_outp late_outn
     set e [expr {$outp - $outn}]
+    set e_late [expr {$late_outp - $late_outn}]
     set d [expr {$ddum - $dout}]
 
     set bits [lassign $level err_pos ddt_pos]
@@ -140,11 +158,17 @@ foreach sample $samples level $levels {
         incr logic_slips
     }
     set previous $code
+    if {$err_pos != ($e > 0)} {
+        incr against
+    }
+    if {$err_pos != ($e_late > 0)} {
+        incr against_late
+    }
 
     lappend codes $code
     lappend e_list $e
-    puts [format "clock %3d  err_pos %d  ddt_pos %d  code %5d  e_mv %9.4f  d_mv %9.4f" \
-        $clock $err_pos $ddt_pos $code [expr {$e * 1e3}] [expr {$d * 1e3}]]
+    puts [format "clock %3d  err_pos %d  ddt_pos %d  code %5d  e_mv %9.4f  e_strobe_mv %9.4f  d_mv %9.4f" \
+        $clock $err_pos $ddt_pos $code [expr {$e * 1e3}] [expr {$e_late * 1e3}] [expr {$d * 1e3}]]
 }
 
 # ------------------------------------------------------------------------------
@@ -159,5 +183,7 @@ meas::figure itd_bias_us $error_us
 meas::figure final_code [lindex $codes end]
 meas::figure smallest_e_mv [expr {$smallest * 1e3}]
 meas::figure logic_slips $logic_slips
+meas::figure against_e $against
+meas::figure against_e_strobe $against_late
 meas::figure run_s $seconds
 meas::figure iterations_per_clock [expr {[bench::iterations $log] / double($nclk)}]

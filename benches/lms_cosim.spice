@@ -3,8 +3,8 @@
 * ============================================================================
 
 * $ROOT stands for the project root folder and must be replaced by the bench
-* script before ngspice reads this file. The compiled design comes from
-* make cosim.
+* script before ngspice reads this file, which needs .param vdd. The compiled
+* design comes from make cosim.
 *
 * The Verilog ports map onto the d_cosim vectors in declaration order, each
 * vector most significant bit first. Only one instance can be used per deck,
@@ -19,16 +19,16 @@
 * Inputs
 * ----------------------------------------------------------------------------
 
-* Both thresholds sit at mid-supply. A gap between them would pass X to the
-* Verilog, and 0 to X to 1 on clk counts as two rising edges.
+* Both thresholds sit at mid-supply of the corner. A gap between them would
+* pass X to the Verilog, and 0 to X to 1 on clk counts as two rising edges.
 ain [clk rst_n err_pos ddt_pos] [d_clk d_pin_rst_n d_err_pos d_ddt_pos] lms_in
-.model lms_in adc_bridge (in_low=0.6 in_high=0.6 rise_delay=100p fall_delay=100p)
+.model lms_in adc_bridge (in_low={vdd/2} in_high={vdd/2} rise_delay=100p fall_delay=100p)
 
 * Icarus applies the t = 0 inputs before its always blocks wait on an edge,
 * so a reset held low from t = 0 is never seen and the counter stays X. The
 * reset seen by the logic is therefore held high for the first 10 ns, and
 * the pin's own low level then arrives as a falling edge.
-vstart start  0 pwl(0 1.2 10n 1.2 11n 0)
+vstart start  0 pwl(0 {vdd} 10n {vdd} 11n 0)
 astart [start] [d_start] lms_in
 aopen  [d_pin_rst_n d_start] d_rst_n lms_start
 .model lms_start d_or (rise_delay=100p fall_delay=100p)
@@ -54,8 +54,12 @@ aout [d_itd0 d_itd1 d_itd2 d_itd3 d_itd4 d_itd5 d_itd6 d_itd7 d_itd8 d_itd9
 +    [a_itd0 a_itd1 a_itd2 a_itd3 a_itd4 a_itd5 a_itd6 a_itd7 a_itd8 a_itd9
 +     a_itd10 a_itd11 a_dac_neg a_dac_mag0 a_dac_mag1 a_dac_mag2 a_dac_mag3
 +     a_dac_mag4 a_dac_mag5 a_dac_mag6] lms_out
-.model lms_out dac_bridge (out_low=0 out_high=1.2 out_undef=0.6
-+                          t_rise=10n t_fall=10n)
+* Outputs swing rail to rail at the corner's supply, with the 1 ns edges of
+* real logic. A 1 ns edge lies between two breakpoints, so no step can carry a
+* DAC switch's input across its threshold in one go, as a step along a 10 ns
+* ramp could.
+.model lms_out dac_bridge (out_low=0 out_high={vdd} out_undef={vdd/2}
++                          t_rise=1n t_fall=1n)
 
 * Series resistance stands in for the output stage of real logic
 ritd0     a_itd0     itd0     100

@@ -56,13 +56,13 @@ proc bench::distinct {data} {
 }
 
 # For every rising edge of the strobe vector, the time and each listed vector
-# 20 ns ahead of it, while the comparators still see the settled outputs.
-# data is a table from meas::read_table.
-proc bench::strobe_samples {data vdd strobe vectors} {
+# lead seconds ahead of it, by default 20 ns, while the comparators still see
+# the settled outputs. data is a table from meas::read_table.
+proc bench::strobe_samples {data vdd strobe vectors {lead 20e-9}} {
     set data [distinct $data]
     set time [dict get $data time]
     set strobes [meas::edges $time [dict get $data $strobe] [expr {$vdd / 2}] rise]
-    set times [lmap edge $strobes {expr {$edge - 20e-9}}]
+    set times [lmap edge $strobes {expr {$edge - $lead}}]
     if {[llength $times] == 0} {
         error "no rising edge of $strobe"
     }
