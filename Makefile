@@ -23,7 +23,7 @@ SIM_DIR     ?= /tmp/palvane-logic
 
 LOGIC_BUILD := build/logic
 
-.PHONY: all test check tcl-test rtl-test synth gates-test cosim channel signoff layout layout-plot
+.PHONY: all test check tcl-test rtl-test synth gates-test cosim channel channel-sweep signoff layout layout-plot
 
 all: synth cosim $(LOGIC_BUILD)/stdcells.spice
 
@@ -141,5 +141,13 @@ signoff: all layout
 	exit $$status
 
 channel: all layout
-	signoff sim signoff/palvane.toml channel --corner tt
+	$(SIGNOFF) sim signoff/palvane.toml channel --corner tt
 	grep -E '^clock ' build/signoff/palvane.sim.channel/spec/channel/tt/command.log
+
+# The channel at ss_cold and ff_hot for every input of
+# tests/cases/channel_sweep.txt, each run in its own copy of the tree under
+# build/sweep. Outside CI.
+SWEEP_JOBS ?= 4
+
+channel-sweep: all layout
+	$(TCLSH) scripts/channel_sweep.tcl -jobs $(SWEEP_JOBS)
