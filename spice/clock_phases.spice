@@ -112,4 +112,42 @@ xs4  s2     phi2  vss vss sg13_lv_nmos w=0.6u  l=0.13u
 xo8p strobe s1    vdd vdd sg13_lv_pmos w=1u    l=0.13u
 xo8n strobe s1    vss vss sg13_lv_nmos w=0.5u  l=0.13u
 
+* ------------------------------------------------------------------------------
+* Wire loads
+* ------------------------------------------------------------------------------
+
+* Metal1/Metal2 at 0.15 fF a micrometre, with the hold and gap chains laid as
+* rows of long inverters beside the core. Series midpoints (a1, b1, e2, s2)
+* are shared diffusion and carry no wire.
+
+* input buffer and clock spine
+xwckb  ckb    vss cparasitic c=0.8f   ; 5 um to the second inverter
+xwck   ck     vss cparasitic c=4.5f   ; 30 um, hold chain, phi1e and strobe gates
+
+* hold chain
+xwh1   h1     vss cparasitic c=0.6f   ; 4 um to the next stage in the row
+xwh2   h2     vss cparasitic c=0.6f
+xwh3   h3     vss cparasitic c=0.6f
+xwh4   h4     vss cparasitic c=0.6f
+xwh5   h5     vss cparasitic c=0.6f
+xwh6   h6     vss cparasitic c=0.6f
+xwh7   h7     vss cparasitic c=0.6f
+xwh8   h8     vss cparasitic c=0.6f
+xwckdb ckdb   vss cparasitic c=1.5f   ; 10 um, second sharpener and phi1 enable
+xwckd  ckd    vss cparasitic c=1.2f   ; 8 um to the phi2 enable
+
+* non-overlap core
+xwp1   p1     vss cparasitic c=1.2f   ; 8 um, n1 and phi1b drivers
+xwp2   p2     vss cparasitic c=1.2f   ; 8 um, n2 and phi2b drivers
+xwg1   g1     vss cparasitic c=0.6f   ; 4 um in the gap row
+xwg2   g2     vss cparasitic c=0.6f
+xwgap1 gap1   vss cparasitic c=2.2f   ; 15 um back from the gap row to the other enable
+xwgap2 gap2   vss cparasitic c=2.2f
+
+* output drivers
+xwn1   n1     vss cparasitic c=1.5f   ; 10 um, phi1 and lclk drivers
+xwn2   n2     vss cparasitic c=0.8f   ; 5 um to the phi2 driver
+xwe1   e1     vss cparasitic c=0.6f   ; 4 um to the phi1e driver
+xws1   s1     vss cparasitic c=0.6f   ; 4 um to the strobe driver
+
 .ends clock_phases

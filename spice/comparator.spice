@@ -53,4 +53,25 @@ xb4   qb   qt     vss  vss sg13_lv_nmos w=0.3u  l=0.13u
 xop   q    qb     vdd  vdd sg13_lv_pmos w=1u    l=0.13u
 xon   q    qb     vss  vss sg13_lv_nmos w=0.5u  l=0.13u
 
+* ------------------------------------------------------------------------------
+* Wire loads
+* ------------------------------------------------------------------------------
+
+* Metal1/Metal2 at 0.15 fF a micrometre. Both sides of the latch are drawn
+* alike and carry the same load. The SR midpoints (q1, b1) are shared
+* diffusion and carry no wire.
+
+* regenerative latch
+xwtail tail   vss  cparasitic c=2.2f   ; 15 um along both 14 um fingers of the pair
+xwxa   xa     vss  cparasitic c=1.8f   ; 12 um, pair drain to latch source and reset
+xwxb   xb     vss  cparasitic c=1.8f
+xwon   on     vss  cparasitic c=2.2f   ; 15 um, crossed gates, reset and output inverter
+xwop   op     vss  cparasitic c=2.2f
+
+* output latch
+xwset  set    vss  cparasitic c=0.9f   ; 6 um to the NOR gate
+xwclr  clr    vss  cparasitic c=0.9f
+xwqt   qt     vss  cparasitic c=0.9f   ; 6 um to the other NOR gate
+xwqb   qb     vss  cparasitic c=1.2f   ; 8 um, other NOR gate and output buffer
+
 .ends comparator

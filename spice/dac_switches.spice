@@ -30,6 +30,10 @@ xnvp   botn  mt    vref vdd sg13_lv_pmos w=1u   l=0.13u
 xnbn   botn  mt    busn vss sg13_lv_nmos w=0.5u l=0.13u
 xnbp   botn  mb    busn vdd sg13_lv_pmos w=1u   l=0.13u
 
+* wire loads, Metal1 at 0.15 fF a micrometre inside the bit cell
+xwmb   mb    vss  cparasitic c=0.9f  ; 6 um, inverter and four switch gates
+xwmt   mt    vss  cparasitic c=0.9f  ; 6 um, four switch gates
+
 .ends dac_switches_bit
 
 * ------------------------------------------------------------------------------
@@ -84,5 +88,24 @@ xbit3  m3 busp busn vref botp3 botn3 vdd vss dac_switches_bit
 xbit4  m4 busp busn vref botp4 botn4 vdd vss dac_switches_bit
 xbit5  m5 busp busn vref botp5 botn5 vdd vss dac_switches_bit
 xbit6  m6 busp busn vref botp6 botn6 vdd vss dac_switches_bit
+
+* ------------------------------------------------------------------------------
+* Wire loads
+* ------------------------------------------------------------------------------
+
+* Metal1/Metal2 at 0.15 fF a micrometre, the bus gates at one end of the row
+* of seven bit cells. Series midpoints (pa, na) are shared diffusion.
+
+* sign and phase gating
+xwsgnb sgnb  vss  cparasitic c=1.2f  ; 8 um, sgnt inverter and pos gate
+xwsgnt sgnt  vss  cparasitic c=0.9f  ; 6 um to the neg gate
+xwposb posb  vss  cparasitic c=1.8f  ; 12 um, pos inverter and two p bus gates
+xwpos  pos   vss  cparasitic c=1.8f  ; 12 um, two n bus gates
+xwnegb negb  vss  cparasitic c=1.8f
+xwneg  neg   vss  cparasitic c=1.8f
+
+* Each bus runs the length of the bit row, seven cells of about 6 um.
+xwbusp busp  vss  cparasitic c=7f    ; 45 um
+xwbusn busn  vss  cparasitic c=7f
 
 .ends dac_switches
