@@ -71,6 +71,10 @@ $cosim
 .param fs_khz = 16
 .include [file join $root benches frame.spice]
 
+* chgtol stays at its default. The corners of every source edge bound the
+* step through it, and the channel sweep ran 12 inputs and corners through
+* all 192 clocks at the default, where chgtol 1e-15 cost 1.5 times the
+* iterations.
 [expr {$options eq "" ? "" : ".options $options"}]
 
 vmp    mps   0 sin({vmid} $amp $ftone 0 0 $phase_p)

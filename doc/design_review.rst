@@ -267,3 +267,86 @@ again by calculation. The table lists the four faults found.
      - Every gate input in clock_phases sees an edge of a few nanoseconds,
        the gaps included.
      - Now: the new clock_phases and the clock bench.
+
+5. Review of the third landing
+------------------------------
+
+The landing that brought the corners, the mismatch and the drawn core was
+read again as a whole, and the channel was run at other inputs at ss_cold
+and ff_hot. The table lists the eight findings.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - M1
+     - CI took 65 to 106 of the landing's 120 minutes on 8 cores, about 280
+       CPU-minutes, and a later machine may have only 2 cores.
+     - serious
+     - Fewer iterations a clock in the channel, one short DAC bench with
+       the DAC fault aimed at it, nothing simulated that no figure reads,
+       and the whole CI within 150 CPU-minutes.
+     - Now: channel_iterations at every corner, and the wall and CPU time
+       that .ci/run prints at its end.
+   * - M2
+     - The channel stopped at a rising clk edge at ss_cold for inputs other
+       than the specification's, when one step carried the input buffer of
+       clock_phases across its threshold along the linear 10 ns ramp.
+     - serious
+     - Corners through every source edge, wire loads on the digital nodes,
+       and the default chgtol only once a sweep shows no stop at it.
+     - Now: clk edges with a corner every 1 ns, bridges with 1 ns edges,
+       wire loads in clock_phases, comparator and dac_switches, and
+       ``make channel-sweep`` (six inputs at ss_cold and ff_hot, in the runs
+       document). The channel completes at every corner in CI.
+   * - M3
+     - The logic's bridges drove 1.2 V and switched at 0.6 V at every
+       corner.
+     - moderate
+     - Levels and thresholds from the corner's supply.
+     - Now: benches/lms_cosim.spice takes both from the deck's vdd, and the
+       channel runs at every corner.
+   * - M4
+     - Open-loop gain of 48 dB against the project's 72 dB, with no recorded
+       attempt.
+     - moderate
+     - Three recorded attempts, or the analysis that shows 72 dB out of
+       reach.
+     - Later: the work on the ITD's accuracy. Until then a0_amp stays in
+       the pending list with its figure.
+   * - M5
+     - The DAC scale reads up to 2.80 % (ff_hot, 2 kHz), which is 0.8 us at
+       a delay of 29 us.
+     - moderate
+     - Trace code 1 at 2 kHz, make C2d's wiring share follow the corners,
+       and give the full-range ITD error that each corner's scale implies.
+     - Later: the work on the ITD's accuracy, with dac_scale pending until
+       then.
+   * - M6
+     - The C1 and C2 row of the drawn core has no end dummies.
+     - minor
+     - A dummy unit at each end of the row.
+     - Later: the work on the ITD's accuracy, with core_gain and the layout
+       picture.
+   * - M7
+     - A helper's brief went out without the style paragraph and the
+       language rules.
+     - minor
+     - Every helper's brief starts with the shared helper preamble, whole.
+     - Process only, no test.
+   * - M8
+     - Inside the channel the balance point lies 3 % to 4 % beyond the true
+       delay, and at ff_hot 18 error decisions went against e of -0.06 mV
+       to -0.34 mV.
+     - moderate
+     - Separate the ff_hot offset, then trace the channel's scale with
+       clock_phases and judge an accuracy run against the model.
+     - Now: the ff_hot offset is the strobe's kickback into the xi10
+       outputs (failure note "Error decisions against e at ff_hot"), and the
+       channel prints the decisions against e read 20 ns and 1 ns ahead of
+       the strobe. Later: the scale and the accuracy run, with the model.

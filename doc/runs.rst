@@ -2,8 +2,8 @@ Palvane runs outside CI
 =======================
 
 These runs were made once, outside CI, and are recorded here with
-their settings. Each names its bench, corner and netlist. Sections 1 and 2
-ran on the schematic of every block; sections 3 and 4 name their netlists.
+their settings. Each names its bench, corner and netlist. Section 1 ran on
+the schematic of every block, and the other sections name their netlists.
 
 1. Common-mode leakthrough at two tone start phases
 ---------------------------------------------------
@@ -31,25 +31,29 @@ the 2 kHz mode was not run at two phases.
 2. Channel at tighter tolerances
 --------------------------------
 
-The committed channel deck was run at tt outside signoff, once with its own
-options (reltol 1e-4, chgtol 1e-15) and once with reltol 2e-5 and the
-default chgtol, and the two per-clock traces were compared. All 192 pairs of
-decisions are equal, and so is every code. The table gives the figures.
+The channel bench was run at tt for 192 clocks with ``signoff sim`` at
+commit 9a60030, once at the options that the channel uses (reltol 1e-4 from
+the configuration, the default chgtol, trtol 7) and once at reltol 2e-5,
+chgtol 1e-15 and trtol 1, and the two per-clock traces were compared. All
+192 pairs of decisions are equal, and so is every code. The table gives the
+figures.
 
-================================  ===========================  ============
-Figure                            reltol 1e-4, chgtol 1e-15    reltol 2e-5
-================================  ===========================  ============
-itd_err_us                        0.185                        0.185
-final_code                        92                           92
-smallest settled e (mV)           0.045                        0.044
-iterations a clock                5879                         5747
-================================  ===========================  ============
+================================  ==================  ======================
+Figure                            Channel's options   Tighter tolerances
+================================  ==================  ======================
+itd_err_us                        0.007               0.007
+final_code                        104                 104
+smallest settled e (mV)           0.0108              0.0090
+decisions against e               6                   6
+iterations a clock                2839                11696
+run time (min)                    13.5                59
+================================  ==================  ======================
 
-The two traces of e differ by at most 5.2 uV over the 192 clocks, inside the
-10 uV to which the channel must resolve e. Two other tries at tighter
-tolerances stopped with "timestep too small" at a clk edge, at reltol 5e-5
-in clock 136 and at reltol 3e-5 at the first clk fall (see the failure note
-on whole-circuit transients).
+The two traces of e differ by at most 3.7 uV over the 192 clocks, both read
+20 ns and 1 ns ahead of the strobe, and D by at most 6.9 uV, inside the
+10 uV to which the channel must resolve e. The same comparison on the
+circuit before these changes (reltol 1e-4 with chgtol 1e-15 against reltol
+2e-5) had found every decision equal and e within 5.2 uV.
 
 3. Channel with a DC difference between the microphones
 -------------------------------------------------------
@@ -133,3 +137,62 @@ settle.ddt_pct misses 0.1 % at ff_wcs in 2 kHz mode. The specification sets
 the settling rows at ss_cold only, so this case stands in the pending list
 with its figure. a0_min_db falls to 45.0 dB at ss_hot in 2 kHz mode, below
 its 48.1 dB at the sign-off corners, and stays pending with a0_amp.
+
+5. Channel sweep
+----------------
+
+``make channel-sweep`` ran the channel bench for 192 clocks at ss_cold and
+ff_hot at the six inputs of tests/cases/channel_sweep.txt, six runs at a
+time, at commit 9a60030 (the raised-cosine clk edges with a corner every
+1 ns, bridges with 1 ns edges at the corner's supply, wire loads on the
+digital nodes, the default chgtol and trtol 7). The xi10 stage is the
+extracted netlist of the drawn core, and every other block is its
+schematic. The true code is the delay over 14.23 ns, and the ITD error is
+the mean of the last 64 codes against the true delay. The table gives each
+run.
+
+==========  =======  ========  =======  ======  =========  ===========  =======  ==============  =======  =========
+Case        Corner   Delay     Tone     Peak    Result     Iterations   Final    Last 64 codes   True     ITD error
+                     (us)      (Hz)     (mV)               a clock      code                     code     (us)
+==========  =======  ========  =======  ======  =========  ===========  =======  ==============  =======  =========
+neg_1k      ss_cold  -1.137    1000     100     completed  2852         -88      -89 to -88      -79.9    0.123
+neg_1k      ff_hot   -1.137    1000     100     completed  2867         -76      -81 to -73      -79.9    0.041
+low_250     ss_cold  0.683     250      100     completed  2848         56       51 to 57        48.0     0.102
+low_250     ff_hot   0.683     250      100     completed  2848         56       40 to 67        48.0     0.083
+low_200     ss_cold  1.252     200      100     completed  2835         88       86 to 92        88.0     0.000
+low_200     ff_hot   1.252     200      100     completed  2852         104      68 to 116       88.0     0.089
+high_4k     ss_cold  -1.594    4000     40      completed  2877         -104     -105 to -104    -112.0   0.107
+high_4k     ff_hot   -1.594    4000     40      completed  2943         -104     -105 to -103    -112.0   0.114
+mid_2k      ss_cold  -0.398    2000     60      completed  2887         -24      -25 to -24      -28.0    0.049
+mid_2k      ff_hot   -0.398    2000     60      completed  2991         -24      -26 to -24      -28.0    0.046
+third_1k    ss_cold  1.480     1000     33      completed  2837         104      103 to 104      104.0    0.007
+third_1k    ff_hot   1.480     1000     33      completed  2869         92       87 to 95        104.0    0.185
+==========  =======  ========  =======  ======  =========  ===========  =======  ==============  =======  =========
+
+Every run completed with no logic slip, and each took 15 to 16 minutes
+with six side by side. No input stopped at the default chgtol, so the
+channel deck uses it. For a pure tone the loop dithers at the DAC level
+boundary nearest its balance point, so a delay that lies on a level reads up
+to half a level plus one code (0.128 us) away. Every run but one reads
+inside that bound. The 200 Hz tone at ff_hot wanders over 48 codes, because
+the error slope at 200 Hz is a fifth of that at 1 kHz and the strobe's
+kickback at ff_hot (failure note "Error decisions against e at ff_hot") is
+an offset of about 0.36 mV, so many decisions near balance go against e
+(105 of 192). The tone at a third of full scale at ff_hot is the run
+outside the bound. Its delay lies on a level boundary, where the full-scale
+tone reads 0.005 us, but it stalls one DAC level low (0.185 us) for the same
+reason, as the design review found before these changes.
+
+6. Error decisions at ff_hot
+----------------------------
+
+The channel bench was run at ff_hot for 192 clocks at commit 9a60030 in the
+specification's case, with the xi10 stage extracted. It prints e read 20 ns
+and 1 ns ahead of every strobe. The error comparator decided against e in
+18 clocks, the same 18 for either reading, with e between -0.058 mV and
+-0.344 mV, and it decided err_pos = 0 for every e of -0.389 mV and below.
+The comparator bench without mismatch at ff_hot, at the same commit, reads
+thresholds of +0.0125 mV and -0.0125 mV after a low and a high decision,
+its search resolution. The offset therefore lies in the strobe's kickback
+into the xi10 outputs, which the failure note "Error decisions against e at
+ff_hot" traces.

@@ -55,6 +55,54 @@ Third cause: a NaN step that no shorter step recovers from
 
    Fix: the channel deck sets chgtol to 1e-15. With it the channel ran all
    192 clocks at tt, ss_cold and ff_hot, where without it one corner of three
-   stopped in each of two tries. It costs about 1.5 times the iterations (5500
-   to 6000 a clock), so the channel's iteration budget of 3000 is missed and
-   stands in the pending list.
+   stopped in each of two tries. It cost about 1.5 times the iterations (5500
+   to 6000 a clock). The edges of the fourth cause replaced it once the
+   channel sweep had run every input at the default chgtol without a stop.
+
+Fourth cause: a step along a linear source edge
+   With chgtol at 1e-15 the specification's case ran at every corner, but
+   other inputs at ss_cold stopped at a rising clk edge (a lower tone in
+   clock 4, a negative delay in clock 133 with 1 fF on the digital nodes).
+   Every stop had the same history. From the start of the 10 ns linear clk
+   ramp the step doubled (0.28, 0.56, 1.13 and 2.26 ns in one run), and the
+   next step, of 3.6 ns to 4.5 ns, carried the input buffer of clock_phases
+   across its threshold and failed with no retry recovering. A linear ramp
+   has no curvature, so the truncation error gives no warning before a gate
+   flips, and the kit's PSP source calls no $limit, so nothing bounds one
+   Newton step's voltage change. The same edges also flipped the output
+   latch of the clock bench's probe comparator at tt and ff_hot while its
+   strobe was low, once the digital nodes carried wire loads, a numerical
+   flip that a tighter chgtol or reltol also removed.
+
+   Fix: every clk edge is a raised cosine over 10 ns with a corner every
+   1 ns (benches/frame.spice), so no step through an edge exceeds 1 ns, and
+   the lead sources ahead of each edge are gone. The logic's bridges switch
+   in 1 ns between two breakpoints, at the corner's supply. The channel runs
+   at the default chgtol and with trtol restored to 7 (``set xtrtol=7``).
+   With these edges the clock bench reads a hold margin of 3.90 at tt and
+   3.79 at ff_hot with no flip, and the channel takes 2839 and 2930
+   iterations a clock at tt and ff_hot over 192 clocks (commit 9a60030,
+   outside CI), against 5689 to 6090 before. The channel sweep (six inputs
+   at ss_cold and ff_hot, in the runs document) completed all 12 runs at
+   2835 to 2991 iterations a clock.
+
+   The device that failed first was looked for in one stop, reproduced
+   with the old deck (linear clk edges, lead sources, chgtol 1e-15) at
+   ss_cold with a 600 Hz tone. It stopped at 250.004 us, the rising clk edge
+   of clock 5. The last steps doubled from 0.028 ns at the start of the
+   ramp to 1.79 ns, the last accepted point lay 3.56 ns into the ramp with
+   clk at 0.38 V, and the next step of about 3.6 ns had to carry clk across
+   the input buffer's threshold and, through ck and the strobe gate, start
+   both comparators' latches, all in one Newton solve. With ``set ngdebug``
+   ngspice reports every node NaN at the first convergence test of that
+   step (it names ibias, the first node of the matrix) and records no
+   device or node as the cause, so the solution was already NaN after the
+   first linear solve, and a NaN from one device's evaluation spreads to
+   every node in that solve. Which of the devices switching in that step
+   evaluated first to NaN cannot be read from ngspice's output. The stop is
+   set by the step, not by one device. Each of these changes alone took the
+   same input through clock 6: one more source corner 5 ns into the edge,
+   1 fF on ckb alone, the comparators' wire loads alone, and clock_phases'
+   wire loads alone. Internal edges are transistor edges with wire loads,
+   whose curvature the truncation error does see, and the sweep shows no
+   stop on them.

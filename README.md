@@ -92,9 +92,18 @@ everything that failed is on the pending list.
 Both work on a fresh machine with nothing built before.
 
 ```
-make channel   # the whole channel at tt on transistors: code trace and figures (about 70 minutes)
-make check     # build, Tcl and Icarus tests, the layout, then signoff run on both configurations
+make channel         # the whole channel at tt on transistors: code trace and figures (about 15 minutes)
+make channel-sweep   # the channel at ss_cold and ff_hot for the inputs of tests/cases/channel_sweep.txt
+make check           # build, Tcl and Icarus tests, the layout, then signoff run on both configurations
 ```
+
+`make channel-sweep` runs each case in its own copy of the tree under
+build/sweep, SWEEP_JOBS (4) at a time, and prints where each code settled.
+It takes about 40 minutes with six jobs and is not part of `make check`. The
+channel bench reads its input from PALVANE_TAU_US, PALVANE_TONE_HZ,
+PALVANE_AMP_V and PALVANE_CLOCKS, by default the specification's case. The
+project must sit in a path without capitals, because ngspice lowercases the
+path that d_cosim opens.
 
 `make gates-test` runs the synthesised logic as kit transistors for 41 clocks;
 it takes about 13 minutes and is not part of `make check`.
