@@ -31,10 +31,10 @@ rp2    p2s    phi2   100
 rp2b   p2bs   phi2b  100
 rstb   stbs   strobe 100
 
-* These unloaded sources have corners 1 us, 100 ns and 10 ns ahead of every
+* This unloaded source has corners 1 us, 100 ns and 10 ns ahead of every
 * strobe rise and phi1e fall, so ngspice shortens its step before them. A
 * comparator deciding right after a 1 us step stopped the gain bench at ff
-* devices with wcs passives with "timestep too small".
-vlead1 lead1  0 pulse(0 0 {half+2n-1u}   1n 1n 1n {half})
-vlead2 lead2  0 pulse(0 0 {half+2n-100n} 1n 1n 1n {half})
-vlead3 lead3  0 pulse(0 0 {half+2n-10n}  1n 1n 1n {half})
+* devices with wcs passives with "timestep too small". One pulse carries
+* all three corners, because each corner of a 1 ns pulse cut the step to
+* 0.1 ns and the three such pulses took a quarter of the time points.
+vahead ahead  0 pulse(0 0 {half+2n-1u} 900n 10n 90n {half})
