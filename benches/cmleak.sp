@@ -20,7 +20,7 @@ Palvane cmleak: common-mode leakthrough into xi10
 .param nsettle = 3
 .param nfit = 16
 .param tswitch = {(nsettle + nfit + 0.5) * tclk}
-.param tstop = {(2*nsettle + 2*nfit + 1) * tclk}
+.param tstop = {tswitch + (nsettle + nfit - 0.5) * tclk + 1u}
 
 * The tones change over mid-phase, half a clock from any strobe, because the
 * step lands between two time points and would blur the strobe next to it.
@@ -39,7 +39,12 @@ xdut   micp micn vref phi1 phi1b phi1e phi2 phi2b
 +      outp outn vbp vcp vcn vdd 0 xi10_stage
 xcmpe  outp outn strobe err_pos vdd 0 comparator
 
-.tran 1u {tstop}
+* The step is capped at 1 us at 16 kHz and at 4 us at 2 kHz. Through the
+* 250 us of a 2 kHz phi2, e drifts at a rate that follows the cap (-2.2 uV/us
+* at 1 us, -0.9 at 250 ns, -0.8 at 4 us), a numerical effect, so a smaller
+* cap there costs time and buys no accuracy.
+.param tmax = {fs_khz > 8 ? 1u : 4u}
+.tran 1u {tstop} 0 {tmax}
 
 .control
 set wr_singlescale

@@ -11,7 +11,7 @@ Palvane doffset: offset of the derivative output D
 .include $ROOT/benches/phases.spice
 
 .param nclk = 8
-.param tstop = {(nclk + 0.5) * tclk}
+.param tstop = {nclk * tclk + 1u}
 
 vmp    mps   0 {vmid}
 vmn    mns   0 {vmid}

@@ -12,7 +12,7 @@ Palvane gain: xi10 gradient gain against 2 C1/C2
 * ramp of x+ - x- from -20 mV to +20 mV over 24 clocks, common mode held
 .param nclk = 24
 .param tramp = {nclk*tclk}
-.param tstop = {(nclk + 2)*tclk}
+.param tstop = {(nclk + 1)*tclk + 1u}
 vdp    dp    0 pwl(0 -10m {tclk} -10m {tclk+tramp} 10m)
 bmp    mps   0 v = {vmid} + v(dp)
 bmn    mns   0 v = {vmid} - v(dp)
@@ -26,7 +26,9 @@ xdut   micp micn vref phi1 phi1b phi1e phi2 phi2b
 +      outp outn vbp vcp vcn vdd 0 xi10_stage
 xcmpe  outp outn strobe err_pos vdd 0 comparator
 
-.tran 1u {tstop}
+* step cap as in cmleak
+.param tmax = {fs_khz > 8 ? 1u : 4u}
+.tran 1u {tstop} 0 {tmax}
 
 .control
 set wr_singlescale
