@@ -65,7 +65,7 @@ foreach sign -1 1
     * one trial
     alterparam vtest = $&mid
     reset
-    tran 10n 3.5u
+    tran 10n 3.5u 0 50n
     let vh = v(vdd)[0] / 2
     meas tran qprior find v(q) at=1.5u
     meas tran qtest find v(q) at=3.3u
