@@ -56,3 +56,16 @@ Noise bench on the extracted core
    every far node, the coupling between the two summing nodes in both. The
    figure at tt is 35.7 uVrms with this change and the DAC dummies of the
    same commit, against 33.8 uVrms before both.
+
+Step cap and the 2 kHz offset of e
+   In 2 kHz mode e drifts through the 250 us of phi2 at a rate set by the
+   largest step that ngspice may take, not by the circuit: -2.2 uV/us with
+   a 1 us cap, -0.9 uV/us at 250 ns, -0.8 uV/us at 4 us and about zero at
+   10 us (cmleak, tt, one mismatch sample, commit a578362). The same sample
+   read an offset of e of 0.29, 0.52, 0.27 and 0.10 mV at those caps, so
+   e_offset in 2 kHz mode is not resolved to better than about 0.5 mV at any
+   of them. The cmleak and gain decks cap the step at 4 us in 2 kHz mode,
+   where the 250 ns cap agrees within 0.02 mV, and keep 1 us at 16 kHz. The
+   DAC bench keeps its 1 us cap, because 4 us moved dac_linearity from 0.029
+   to 0.119 steps, and doffset keeps 1 us, because 4 us moved the offset of
+   D by 0.16 mV where 1 us and 250 ns agree within 2.5 uV.
