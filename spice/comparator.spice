@@ -74,4 +74,9 @@ xwclr  clr    vss  cparasitic c=0.9f
 xwqt   qt     vss  cparasitic c=0.9f   ; 6 um to the other NOR gate
 xwqb   qb     vss  cparasitic c=1.2f   ; 8 um, other NOR gate and output buffer
 
+* The NOR latch holds either state with the strobe low, and from a flat
+* start the operating point at ss_cold, with these loads, failed every gmin
+* and source step and fell back to a transient one. The guess picks a state.
+.nodeset v(qt)=0 v(qb)=1
+
 .ends comparator
