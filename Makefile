@@ -145,8 +145,8 @@ channel: all layout
 	grep -E '^clock ' build/signoff/palvane.sim.channel/spec/channel/tt/command.log
 
 # The channel at ss_cold and ff_hot for every input of
-# tests/cases/channel_sweep.txt, each run in its own copy of the tree under
-# build/sweep. Outside CI.
+# tests/cases/channel_sweep.txt, each run with its own signoff output folder
+# under build/sweep. Outside CI.
 SWEEP_JOBS ?= 4
 
 channel-sweep: all layout

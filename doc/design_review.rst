@@ -110,7 +110,9 @@ is entered in the project's own terms.
        polarities and modes on the extracted core (row dac_scale, pending
        with its figures), prints the C1d segment ratio at 2 kHz, and holds
        each bit to its binary share of the full code (row dac_linearity).
-       The fault with bits 2 and 3 exchanged is caught by dac_linearity.
+       The fault with bits 2 and 3 exchanged reads 4.00 steps there, and
+       sign-off catches it with the short routing bench dac_map (eight
+       plates off their node).
    * - R2
      - An offset of e larger than the error at the dither codes stalls the
        loop near zero, and the model fed that offset stalls the same way, so
@@ -291,8 +293,9 @@ and ff_hot. The table lists the eight findings.
      - Fewer iterations a clock in the channel, one short DAC bench with
        the DAC fault aimed at it, nothing simulated that no figure reads,
        and the whole CI within 150 CPU-minutes.
-     - Now: channel_iterations at every corner, and the wall and CPU time
-       that .ci/run prints at its end.
+     - Now: channel_iterations at every corner, the DAC fault aimed at the
+       short routing bench dac_map, and the wall and CPU time that .ci/run
+       prints at its end.
    * - M2
      - The channel stopped at a rising clk edge at ss_cold for inputs other
        than the specification's, when one step carried the input buffer of

@@ -4,10 +4,10 @@
 # ------------------------------------------------------------------------------
 # Usage: tclsh scripts/channel_sweep.tcl ?-jobs N? ?-corners LIST? ?-cases FILE?
 #
-# Each case and corner runs `signoff sim ... channel` in a copy of the tree
-# under build/sweep, because one tree has one run folder per corner. The
-# summary goes to standard output and build/sweep/summary.txt. The exit
-# status is 0 only when every run completed.
+# Each case and corner runs `signoff sim ... channel` with its own output
+# folder under build/sweep. The summary goes to standard output and
+# build/sweep/summary.txt. The exit status is 0 only when every run
+# completed.
 
 package require Tcl 8.6
 
@@ -39,10 +39,10 @@ foreach case [sweep::read_cases $cases] {
     lassign $case name tau_us tone_hz amp_v
     foreach corner $corners {
         set dir [file join $sweep_dir ${name}_$corner]
-        sweep::copy_tree $root $dir
         set environment [list PALVANE_TAU_US=$tau_us PALVANE_TONE_HZ=$tone_hz PALVANE_AMP_V=$amp_v]
+        set command "signoff sim signoff/palvane.toml channel --corner $corner --out [list $dir]"
         lappend runs [list $name $corner $tau_us $tone_hz $amp_v $dir \
-            [sweep::command $dir $environment "signoff sim signoff/palvane.toml channel --corner $corner"]]
+            [sweep::command $root $dir $environment $command]]
     }
 }
 sweep::run_all [lmap run $runs {list [lindex $run 5] [lindex $run 6]}] $jobs

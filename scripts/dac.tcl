@@ -199,3 +199,69 @@ proc dac::Linearity {resultName codes} {
     }
     meas::worst $deviations
 }
+
+#-----------------------------------------------------------------------------
+# Plate routing
+#-----------------------------------------------------------------------------
+
+# Each read is a dict with keys sign (0 positive, 1 negative), bits (seven
+# levels, bit 0 first), p and n (the seven bottom-plate voltages of each
+# side, bit 0 first), dout and vref, all taken at the end of phi2. A plate
+# follows dout when it lies nearer dout than vref. A set bit must put its
+# n-side plates on dout for a positive code and its p-side plates for a
+# negative one, and every other plate must stay off dout. Returns the number
+# of plates that break this over all reads. dout must lie at least
+# min_apart from vref in every read, or the routing cannot be told.
+proc dac::wrong_plates {reads {min_apart 0.02}} {
+    if {[llength $reads] == 0} {
+        error "dac: no read of the plates"
+    }
+    set wrong 0
+    set index 0
+    foreach read $reads {
+        incr index
+        foreach key {sign bits p n dout vref} {
+            if {![dict exists $read $key]} {
+                error "dac: read $index has no $key"
+            }
+        }
+        set sign [dict get $read sign]
+        set bits [dict get $read bits]
+        if {$sign ni {0 1}} {
+            error "dac: read $index has sign \"$sign\""
+        }
+        set dout [dict get $read dout]
+        set vref [dict get $read vref]
+        foreach value [list $dout $vref] {
+            if {![Finite $value]} {
+                error "dac: read $index has \"$value\" for a level"
+            }
+        }
+        if {abs($dout - $vref) < $min_apart} {
+            error "dac: in read $index dout lies only [format %.1f [expr {abs($dout - $vref) * 1e3}]] mV from vref"
+        }
+        foreach side {p n} {
+            set plates [dict get $read $side]
+            if {[llength $bits] != 7 || [llength $plates] != 7} {
+                error "dac: read $index needs seven bits and seven $side plates"
+            }
+            set driven [expr {($side eq "n") == ($sign == 0)}]
+            foreach bit $bits plate $plates {
+                if {![Finite $plate] || $bit ni {0 1}} {
+                    error "dac: read $index has a plate \"$plate\" or bit \"$bit\" that is not a number"
+                }
+                set on_dout [expr {abs($plate - $dout) < abs($plate - $vref)}]
+                if {$on_dout != ($bit && $driven)} {
+                    incr wrong
+                }
+            }
+        }
+    }
+    return $wrong
+}
+
+# Tcl reads "nan" and "inf" as doubles, so those are refused here.
+proc dac::Finite {value} {
+    expr {[string is double -strict $value]
+          && ![catch {expr {abs($value) < 1e6}} finite] && $finite}
+}

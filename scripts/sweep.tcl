@@ -41,35 +41,14 @@ proc sweep::read_cases {path} {
     return $cases
 }
 
-# A copy of the tracked tree and of the built logic and layout in dir, so that
-# signoff has a run folder of its own there.
-proc sweep::copy_tree {root dir} {
-    file delete -force $dir
-    file mkdir $dir
-    foreach path [split [exec git -C $root ls-files] \n] {
-        if {![file exists [file join $root $path]]} {
-            continue
-        }
-        file mkdir [file dirname [file join $dir $path]]
-        file copy [file join $root $path] [file join $dir $path]
-    }
-    file mkdir [file join $dir build]
-    foreach part {logic layout} {
-        set source [file join $root build $part]
-        if {![file isdirectory $source]} {
-            error "sweep: $source is missing (make all layout)"
-        }
-        file copy $source [file join $dir build $part]
-    }
+# Shell command that runs command in the project root with the environment
+# settings, its output in dir.log and its exit status in dir.rc.
+proc sweep::command {root dir environment command} {
+    return "cd [list $root] && env [join $environment { }] $command > [list $dir.log] 2>&1; echo \$? > [list $dir.rc]"
 }
 
-# Shell command that runs command in dir with the environment settings and
-# leaves its exit status in dir/sweep.rc.
-proc sweep::command {dir environment command} {
-    return "cd [list $dir] && env [join $environment { }] $command > sweep.log 2>&1; echo \$? > sweep.rc"
-}
-
-# Runs each {dir command} at most jobs at a time and returns when all ended.
+# Runs each {dir command} at most jobs at a time and returns when all ended,
+# that is when each dir.rc exists.
 proc sweep::run_all {runs jobs} {
     set waiting $runs
     set running {}
@@ -77,7 +56,7 @@ proc sweep::run_all {runs jobs} {
         while {[llength $running] < $jobs && [llength $waiting]} {
             lassign [lindex $waiting 0] dir command
             set waiting [lrange $waiting 1 end]
-            file delete [file join $dir sweep.rc]
+            file delete $dir.rc
             exec /bin/sh -c $command &
             lappend running $dir
             puts "sweep: started $dir"
@@ -85,7 +64,7 @@ proc sweep::run_all {runs jobs} {
         after 10000
         set still {}
         foreach dir $running {
-            if {[file exists [file join $dir sweep.rc]]} {
+            if {[file exists $dir.rc]} {
                 puts "sweep: ended $dir"
             } else {
                 lappend still $dir
@@ -95,27 +74,24 @@ proc sweep::run_all {runs jobs} {
     }
 }
 
-# Status, codes and figures of one channel run in dir at corner. The status
-# is "completed", "stopped at T us (clock K)" from ngspice's own message, or
-# "failed" with the first error line of the run.
+# Status, codes and figures of the channel run whose signoff output folder is
+# dir, at corner. The status is "completed", "stopped at T us (clock K)" from
+# ngspice's own message, or "failed" with the first error line of dir.log.
 proc sweep::channel_result {dir corner {tclk 62.5e-6}} {
-    set run [file join $dir build signoff palvane.sim.channel spec channel $corner]
+    set run [file join $dir spec channel $corner]
     set command_log [file join $run command.log]
     set codes {}
     set figures [dict create]
     if {[file exists $command_log]} {
-        set handle [open $command_log]
-        foreach line [split [read $handle] \n] {
+        foreach line [split [read_file $command_log] \n] {
             if {[regexp {^clock\s+\d+\s.*\scode\s+(-?\d+)\s} $line -> code]} {
                 lappend codes $code
             } elseif {[regexp {^(\w+) = (\S+)$} $line -> name value]} {
                 dict set figures $name $value
             }
         }
-        close $handle
     }
-    set rc_path [file join $dir sweep.rc]
-    set rc [expr {[file exists $rc_path] ? [string trim [read_file $rc_path]] : "none"}]
+    set rc [expr {[file exists $dir.rc] ? [string trim [read_file $dir.rc]] : "none"}]
 
     # signoff sim exits 1 for a missed row too, so the bench's last figure,
     # printed only after a whole transient, marks a completed run
@@ -135,9 +111,8 @@ proc sweep::channel_result {dir corner {tclk 62.5e-6}} {
         return $result
     }
     set reason "exit status $rc"
-    set sweep_log [file join $dir sweep.log]
-    if {[file exists $sweep_log]
-            && [regexp -line {^.*(error|Error|ERROR).*$} [read_file $sweep_log] line]} {
+    if {[file exists $dir.log]
+            && [regexp -line {^.*(error|Error|ERROR).*$} [read_file $dir.log] line]} {
         set reason [string range [string trim $line] 0 60]
     }
     dict set result status "failed: $reason"

@@ -183,4 +183,73 @@ test scale-9 {no differential input at code zero fails} -body {
     dac::scale $list $codes 1 $step
 } -returnCodes error -match glob -result {*both signs*}
 
+#-----------------------------------------------------------------------------
+# Plate routing
+#-----------------------------------------------------------------------------
+
+# Reads of zero, each bit alone and full code, positive then negative, with
+# the plates where a correct switch matrix puts them. swap maps a bit to the
+# bit whose plates it moves.
+proc routing_reads {{swap {}} {sign_flip 0}} {
+    set vref 0.6
+    set dout 0.5
+    set reads {}
+    foreach sign {0 1} {
+        foreach code {0 1 2 4 8 16 32 64 127} {
+            set bits [lmap k {0 1 2 3 4 5 6} {expr {($code >> $k) & 1}}]
+            set moved [lrepeat 7 0]
+            foreach k {0 1 2 3 4 5 6} {
+                if {[lindex $bits $k]} {
+                    set target [expr {[dict exists $swap $k] ? [dict get $swap $k] : $k}]
+                    lset moved $target 1
+                }
+            }
+            set driven_side [expr {($sign ^ $sign_flip) == 0 ? "n" : "p"}]
+            set read [dict create sign $sign bits $bits dout $dout vref $vref]
+            foreach side {p n} {
+                dict set read $side [lmap m $moved {
+                    expr {$m && $side eq $driven_side ? $dout + 0.001 : $vref - 0.002}
+                }]
+            }
+            lappend reads $read
+        }
+    }
+    return $reads
+}
+
+test plates-1 {a correct switch matrix has no wrong plate} -body {
+    dac::wrong_plates [routing_reads]
+} -result 0
+
+test plates-2 {bits 2 and 3 exchanged give two wrong plates in each of four codes} -body {
+    dac::wrong_plates [routing_reads {2 3 3 2}]
+} -result 8
+
+test plates-3 {a sign that drives the wrong side gives two wrong plates for every set bit} -body {
+    dac::wrong_plates [routing_reads {} 1]
+} -result 56
+
+test plates-4 {dout too near vref fails} -body {
+    set reads [lmap read [routing_reads] {dict replace $read dout 0.59}]
+    dac::wrong_plates $reads
+} -returnCodes error -match glob -result {*only 10.0 mV from vref*}
+
+test plates-5 {a read without its plates fails} -body {
+    set reads [routing_reads]
+    lset reads 3 [dict remove [lindex $reads 3] n]
+    dac::wrong_plates $reads
+} -returnCodes error -match glob -result {*read 4 has no n*}
+
+test plates-6 {a plate that is not a number fails} -body {
+    set reads [routing_reads]
+    set read [lindex $reads 0]
+    dict set read p [lreplace [dict get $read p] 2 2 nan]
+    lset reads 0 $read
+    dac::wrong_plates $reads
+} -returnCodes error -match glob -result {*not a number*}
+
+test plates-7 {no read fails} -body {
+    dac::wrong_plates {}
+} -returnCodes error -match glob -result {*no read*}
+
 cleanupTests

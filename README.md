@@ -97,7 +97,7 @@ make channel-sweep   # the channel at ss_cold and ff_hot for the inputs of tests
 make check           # build, Tcl and Icarus tests, the layout, then signoff run on both configurations
 ```
 
-`make channel-sweep` runs each case in its own copy of the tree under
+`make channel-sweep` runs each case with its own signoff output folder under
 build/sweep, SWEEP_JOBS (4) at a time, and prints where each code settled.
 It takes about 40 minutes with six jobs and is not part of `make check`. The
 channel bench reads its input from PALVANE_TAU_US, PALVANE_TONE_HZ,
