@@ -81,6 +81,12 @@ clock_phases       non-overlapping phi1 and phi2 with complements, phi1e, the
                    comparator strobe and the logic clock
 =================  =============================================================
 
+Every internal switching node of clock_phases, comparator and dac_switches
+carries an estimated wire load (the kit's cparasitic at 0.15 fF a
+micrometre of its expected length, 0.6 fF to 7 fF). The comparator's output
+latch carries a nodeset, which gives the operating point a state to start
+from and is overwritten by the first strobe.
+
 4. Timing
 ---------
 
@@ -90,17 +96,18 @@ eight long-channel inverters and then falls, phi1e rises with it, and phi1
 and the logic clock rise after the non-overlap gap. At the falling edge phi1e
 falls at once, which is the sampling instant, phi1 falls after the same
 chain, and phi2 rises after the gap. The table gives the clock bench's
-figures from the clean-clone CI run of commit e7f27d8 (extracted xi10 core),
-with the decision time of a comparator for a 10 uV input on the same strobe.
+figures from the clean-clone CI run of commit 3fca284 (extracted xi10 core,
+wire loads on the digital nodes), with the decision time of a comparator
+for a 10 uV input on the same strobe.
 
 ==========================  =======  =======  =======
 Figure                      tt       ss_cold  ff_hot
 ==========================  =======  =======  =======
-Hold after strobe (ns)      18.5     22.0     17.8
-Decision for 10 uV (ns)     4.64     6.62     4.63
-Hold over decision          3.99     3.32     3.84
-Shorter gap (ns)            4.41     5.67     3.88
-phi1e ahead of phi1 (ns)    19.2     22.8     18.4
+Hold after strobe (ns)      19.5     23.4     18.5
+Decision for 10 uV (ns)     5.00     7.19     4.89
+Hold over decision          3.90     3.26     3.79
+Shorter gap (ns)            4.99     6.52     4.33
+phi1e ahead of phi1 (ns)    20.2     24.2     19.1
 ==========================  =======  =======  =======
 
 The project holds the hold at three decision times or more and both gaps at
@@ -119,7 +126,7 @@ every unit carries the same 0.22 fF of its column's TopMetal1 strip. C2d
 carries that share as well, which keeps the DAC step. Each summing node runs on TopMetal1 away from its
 output, with grounded Metal4 and vss tracks where they meet. The table gives
 the extracted coupling (signoff extract, capacitance only, in the CI run of
-commit e7f27d8).
+commit 3fca284).
 
 =================  =========
 Net pair           Coupling
@@ -131,8 +138,8 @@ sump to sumn       83.6 fF
 
 The 84 fF between the two summing nodes comes from the adjacent DAC columns.
 Both nodes are held at their trip points in phi2, so it loads each side's
-feedback factor by a few percent and leaves the gain within 0.70 % (gain,
-every corner, extracted).
+feedback factor by a few percent and leaves the gain within 0.70 %
+(core_gain, every corner, extracted).
 
 .. image:: layout_xi10_stage.png
 

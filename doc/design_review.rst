@@ -207,8 +207,10 @@ finding. L3 corrects the plan's own fix for DR2.
        clock).
      - moderate
      - L2 first, then xtrtol=3, and at most 3000 iterations a clock.
-     - Now: xtrtol=3 in the channel deck, and the iterations a clock printed
-       as a figure. The 3000 is not met yet and stands in the pending list.
+     - Now: trtol 7 in the channel deck with corners through every source
+       edge (M2), 2841 / 2830 / 2931 iterations a clock at tt / ss_cold /
+       ff_hot in the clean-clone CI run of commit 3fca284, so the row is
+       met.
    * - L8
      - A hand-written converter turns the gate netlist into SPICE.
      - minor
@@ -261,8 +263,10 @@ again by calculation. The table lists the four faults found.
      - serious
      - The budget is 3000 iterations a clock, and a hold that ends phi2 once
        both comparators have decided is preferred.
-     - Now: the figure is printed; the generator takes about 1800 a clock
-       above bench phases, so the budget is missed and pending.
+     - Now: met at 2830 to 2931 a clock with the edges of M2. The hold that
+       ends phi2 on both decisions was not built, because the budget is
+       met without it and the hold chain's 16 transitions take about 80 of
+       the 600 accepted time points a clock.
    * - C4
      - An RC into a Schmitt trigger had already failed here.
      - serious
