@@ -23,3 +23,12 @@ Fix
    clock from the first logic clock. The channel prints logic_slips, the
    clocks at which the code did not move by the step that both decisions
    ask for.
+
+Second cause: a path with capitals
+   A copy of the project in a folder named with capitals ran the channel
+   with every logic output at 0 V. ngspice lowercases the deck, the path in
+   d_cosim's sim_args included, so Icarus could not open the compiled design
+   and d_cosim went on with no inputs and no outputs ("Unable to open input
+   file" and "mismatched XSPICE/co-simulator input counts: 4/0" in the log).
+   The channel bench already failed on those lines. It now also refuses a
+   project path with capitals before it starts, and the README says so.
