@@ -9,11 +9,8 @@ namespace eval sweep {}
 # Cases of a whitespace table: name, delay in us, tone in Hz and amplitude in
 # V a row, with # comments. Every field must be there and be a number.
 proc sweep::read_cases {path} {
-    set handle [open $path]
-    set text [read $handle]
-    close $handle
     set cases {}
-    foreach line [split $text \n] {
+    foreach line [split [read_file $path] \n] {
         set line [string trim $line]
         if {$line eq "" || [string index $line 0] eq "#"} {
             continue
