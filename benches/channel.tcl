@@ -12,6 +12,7 @@
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root scripts meas.tcl]
 source [file join $root scripts bench.tcl]
+source [file join $root scripts model.tcl]
 
 set dir     $env(SIGNOFF_DIR)
 set vdd     $env(SIGNOFF_VDD)
@@ -51,6 +52,20 @@ if {$root ne [string tolower $root]} {
 set handle [open $wrapper]
 set cosim [string map [list {$ROOT} $root] [read $handle]]
 close $handle
+
+# ------------------------------------------------------------------------------
+# Model parameters
+# ------------------------------------------------------------------------------
+
+# Block run of the DAC path at this corner, with the comparators' trip
+# points read in place on the xi10 outputs
+set vvp [model::compile $dir]
+set parameters [model::measure $dir $vdd 16 $vvp 1]
+set parameter_path [file join $dir parameters.txt]
+model::write_parameters $parameter_path $parameters
+dict for {name value} $parameters {
+    puts [format "parameter %-14s %.6g" $name $value]
+}
 
 set half_tau_deg [expr {360.0 * $ftone * $tau_us * 1e-6 / 2}]
 set phase_p [expr {$phase0 + $half_tau_deg}]
@@ -130,7 +145,7 @@ for {set bit 0} {$bit < 12} {incr bit} {
     lappend logic_nodes v(itd$bit)
 }
 set reads [lmap sample $samples {expr {[lindex $sample 0] + $tclk / 2}}]
-set levels [bench::levels $data $vdd $logic_nodes $reads]
+set levels_read [bench::levels $data $vdd $logic_nodes $reads]
 
 set codes {}
 set e_list {}
@@ -139,7 +154,7 @@ set logic_slips 0
 set clock 0
 set against 0
 set against_late 0
-foreach sample $samples late_sample $late level $levels {
+foreach sample $samples late_sample $late level $levels_read {
     incr clock
     lassign $sample ts outp outn ddum dout
     lassign $late_sample -> late_outp late_outn
@@ -176,6 +191,33 @@ foreach sample $samples late_sample $late level $levels {
 }
 
 # ------------------------------------------------------------------------------
+# Against the model
+# ------------------------------------------------------------------------------
+
+# The model is fed the level that the transistors' own code set in each
+# clock, and its error decisions are compared one by one. It then runs its
+# own closed loop from reset.
+set tone [list +amp_v=$amp +tone_hz=$ftone +tau_us=$tau_us +phase_deg=$phase0 +fs_khz=16]
+set levels {}
+set previous 0
+foreach code $codes {
+    lappend levels [expr {max(-127, min(127, ($previous + 8) >> 4))}]
+    set previous $code
+}
+set level_path [file join $dir levels.txt]
+model::write_levels $level_path $levels
+set fed [model::run $vvp [file join $dir model_fed.log] $nclk \
+    [list +parameters=$parameter_path +levels=$level_path {*}$tone]]
+set closed [model::run $vvp [file join $dir model_closed.log] $nclk \
+    [list +parameters=$parameter_path {*}$tone]]
+
+set transistor_decisions [lmap level $levels_read {lindex $level 0}]
+set model_decisions [lmap clock $fed {dict get $clock err_pos}]
+set agree_pct [meas::decisions_agree $transistor_decisions $model_decisions]
+set code_steps [expr {abs([lindex $codes end] - [dict get [lindex $closed end] code])}]
+set model_error_us [meas::itd_error [lmap clock $closed {dict get $clock code}] $lsb_us $tau_us $last]
+
+# ------------------------------------------------------------------------------
 # Figures
 # ------------------------------------------------------------------------------
 set error_us [meas::itd_error $codes $lsb_us $tau_us $last]
@@ -189,5 +231,9 @@ meas::figure smallest_e_mv [expr {$smallest * 1e3}]
 meas::figure logic_slips $logic_slips
 meas::figure against_e $against
 meas::figure against_e_strobe $against_late
+meas::figure agree_pct $agree_pct
+meas::figure code_steps $code_steps
+meas::figure model_code [dict get [lindex $closed end] code]
+meas::figure model_itd_err_us [expr {abs($model_error_us)}]
 meas::figure run_s $seconds
 meas::figure iterations_per_clock [expr {[bench::iterations $log] / double($nclk)}]
