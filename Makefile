@@ -11,7 +11,6 @@ STDCELL_LIB := $(IHP_PDK)/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_2
 STDCELL_SPI := $(IHP_PDK)/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
 IVERILOG    ?= iverilog
-VVP         ?= vvp
 YOSYS       ?= yosys
 TCLSH       ?= tclsh
 NGSPICE     ?= ngspice
@@ -23,11 +22,11 @@ SIM_DIR     ?= /tmp/palvane-logic
 
 LOGIC_BUILD := build/logic
 
-.PHONY: all test check tcl-test rtl-test synth gates-test cosim channel channel-sweep signoff layout layout-plot
+.PHONY: all test check tcl-test synth gates-test cosim channel channel-sweep signoff layout layout-plot
 
 all: synth cosim $(LOGIC_BUILD)/stdcells.spice
 
-test: tcl-test rtl-test
+test: tcl-test
 
 # the test command: build, unit tests, then the whole sign-off
 check: all test signoff
@@ -47,13 +46,6 @@ LMS_RTL := rtl/lms_update.sv
 
 $(LOGIC_BUILD):
 	mkdir -p $@
-
-# RTL test
-$(LOGIC_BUILD)/lms_update_tb.vvp: $(LMS_RTL) tests/lms_update_tb.sv | $(LOGIC_BUILD)
-	$(IVERILOG) -g2012 -Wall -s lms_update_tb -o $@ $^
-
-rtl-test: $(LOGIC_BUILD)/lms_update_tb.vvp
-	$(VVP) -n $<
 
 # Synthesis onto sg13g2_stdcell
 LMS_SYNTH = \

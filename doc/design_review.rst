@@ -66,8 +66,10 @@ The table lists each finding with its failing case, severity and fix.
      - Truncating the code for the DAC read the ITD high by up to one step.
      - moderate
      - DAC level (itd + 8) >>> 4, clamped to plus and minus 127.
-     - Now: the Icarus test of lms_update at 7, 8, -8, -9, 2047 and -2048.
-       Later: the model sweep across one DAC step.
+     - Now: the lms_bench bench in Icarus, which checks the DAC outputs at
+       every code from -2048 to 2047, and at 7, 8, -8, -9, 2047 and -2048
+       against values worked by hand. Later: the model sweep across one DAC
+       step.
    * - DR6
      - A comparator offset makes a dead band of 0.16 us per mV.
      - moderate

@@ -105,7 +105,7 @@ Both work on a fresh machine with nothing built before.
 ```
 make channel         # the whole channel at tt on transistors: code trace and figures (about 15 minutes)
 make channel-sweep   # the channel at ss_cold and ff_hot for the inputs of tests/cases/channel_sweep.txt
-make check           # build, Tcl and Icarus tests, the layout, then signoff run on both configurations
+make check           # build, Tcl tests, the layout, then signoff run on both configurations
 ```
 
 `make channel-sweep` runs each case with its own signoff output folder under
