@@ -253,6 +253,67 @@ module lms_bench;
     endtask
 
     // ------------------------------------------------------------------------
+    // Closed loop in the channel model
+    // ------------------------------------------------------------------------
+
+    // A second lms_update runs in the channel model's loop on the
+    // specification's tone, with the model's design values. Each update
+    // must follow the decisions that the model's comparators latched.
+    logic        model_clk;
+    logic        model_rst_n;
+    logic [11:0] model_itd;
+    logic        model_err_pos;
+    logic        model_ddt_pos;
+    logic        model_lclk;
+    real         model_e;
+    real         model_d;
+    int          model_expected;
+    int          model_clocks;
+    int          model_moves;
+
+    import acoustic_source::set_tone;
+
+    palvane_model channel (
+        .clk     (model_clk),
+        .rst_n   (model_rst_n),
+        .fed     (1'b0),
+        .fed_neg (1'b0),
+        .fed_mag (7'd0),
+        .itd     (model_itd),
+        .err_pos (model_err_pos),
+        .ddt_pos (model_ddt_pos),
+        .lclk    (model_lclk),
+        .e       (model_e),
+        .d       (model_d)
+    );
+
+    initial begin
+        set_tone(0.1, 1.0e3, 16.875, 1.48e-6);
+        model_expected = 0;
+        model_clocks   = 0;
+        model_moves    = 0;
+        model_clk      = 1'b1;
+        model_rst_n    = 1'b1;
+        #1 model_rst_n = 1'b0;
+        #(PERIOD / 4) model_rst_n = 1'b1;
+    end
+
+    always #(PERIOD / 2) model_clk = !model_clk;
+
+    always @(posedge model_lclk) begin
+        if ($time > PERIOD / 2) begin
+            #CHECK_DELAY;
+            model_expected = lms_reference::next_itd(model_expected, model_err_pos, model_ddt_pos);
+            compare("model loop", "itd",     model_itd,                  12'(model_expected));
+            compare("model loop", "dac_neg", 12'(channel.logic_neg),     12'(lms_reference::dac_neg(model_expected)));
+            compare("model loop", "dac_mag", 12'(channel.logic_mag),     12'(lms_reference::dac_mag(model_expected)));
+            model_clocks++;
+            if (model_err_pos != model_ddt_pos)
+                model_moves++;
+        end
+    end
+
+    // ------------------------------------------------------------------------
     // Sequence
     // ------------------------------------------------------------------------
 
@@ -311,6 +372,8 @@ module lms_bench;
         require("hold at -2048",                  bottom_holds);
         require("step up off -2048",              bottom_leaves);
         require("reset in mid-count",             resets_mid_count);
+        require("clock of the model's loop",      model_clocks);
+        require("step down in the model's loop",  model_moves);
         for (int index = 0; index < SPOTS; index++) begin
             int code;
             bit neg;

@@ -5,9 +5,13 @@
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root scripts icarus.tcl]
 
-set sources [lmap path {rtl/lms_update.sv benches/lms_reference.sv benches/lms_bench.sv} {
-    file join $root $path
-}]
+source [file join $root scripts model.tcl]
+
+# the model's files, less its own testbench
+set sources [lsearch -all -inline -not [model::sources] *_tb.sv]
+foreach path {benches/lms_reference.sv benches/lms_bench.sv} {
+    lappend sources [file join $root $path]
+}
 set log [icarus::run $env(SIGNOFF_DIR) lms_bench $sources]
 
 foreach line [split $log \n] {
