@@ -5,7 +5,9 @@
 # 192 clocks at 16 kHz of a 1 kHz, 100 mV tone at a known ITD, from reset.
 # The tone phase keeps the middle of every amplify phase 11.25 degrees away
 # from a zero of ds/dt, so no decision is a tie. Per clock it prints both
-# decisions, the code and e; the figures come last. PALVANE_TAU_US,
+# decisions, the code and e; the figures come last. The real-number model
+# takes its parameters from a block run of the DAC path at the same corner,
+# and its decisions and closed-loop code are compared. PALVANE_TAU_US,
 # PALVANE_TONE_HZ, PALVANE_AMP_V and PALVANE_CLOCKS set other inputs for the
 # channel sweep.
 
@@ -211,9 +213,17 @@ set fed [model::run $vvp [file join $dir model_fed.log] $nclk \
 set closed [model::run $vvp [file join $dir model_closed.log] $nclk \
     [list +parameters=$parameter_path {*}$tone]]
 
+# The recorded case of 0.1 mV more in e, in the model only
+set shifted_path [file join $dir parameters_shifted.txt]
+model::write_parameters $shifted_path [dict replace $parameters error_trip \
+    [expr {[dict get $parameters error_trip] - 0.1e-3}]]
+set shifted [model::run $vvp [file join $dir model_shifted.log] $nclk \
+    [list +parameters=$shifted_path +levels=$level_path {*}$tone]]
+
 set transistor_decisions [lmap level $levels_read {lindex $level 0}]
 set model_decisions [lmap clock $fed {dict get $clock err_pos}]
 set agree_pct [meas::decisions_agree $transistor_decisions $model_decisions]
+set shifted_pct [meas::decisions_agree $transistor_decisions [lmap clock $shifted {dict get $clock err_pos}]]
 set code_steps [expr {abs([lindex $codes end] - [dict get [lindex $closed end] code])}]
 set model_error_us [meas::itd_error [lmap clock $closed {dict get $clock code}] $lsb_us $tau_us $last]
 
@@ -233,6 +243,7 @@ meas::figure against_e $against
 meas::figure against_e_strobe $against_late
 meas::figure agree_pct $agree_pct
 meas::figure code_steps $code_steps
+meas::figure agree_shifted_pct $shifted_pct
 meas::figure model_code [dict get [lindex $closed end] code]
 meas::figure model_itd_err_us [expr {abs($model_error_us)}]
 meas::figure run_s $seconds
