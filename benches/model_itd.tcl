@@ -18,10 +18,13 @@ set vdd $env(SIGNOFF_VDD)
 set lsb_us   [expr {2 * 29.15 / 4096}]
 set step_us  [expr {16 * $lsb_us}]
 
+# The comparators' trip points are read in 16 kHz mode only. Their staircase
+# would take 31 more clocks of 500 us, and at 2 kHz a trip of 0.1 mV moves
+# the balance by about 0.1 us, which the range sweep does not resolve.
 set vvp [model::compile $dir]
 foreach fs_khz {16 2} {
     set path($fs_khz) [file join $dir parameters_$fs_khz.txt]
-    set parameters [model::measure $dir $vdd $fs_khz $vvp 1]
+    set parameters [model::measure $dir $vdd $fs_khz $vvp [expr {$fs_khz > 8}]]
     model::write_parameters $path($fs_khz) $parameters
     dict for {name value} $parameters {
         puts [format "parameter %-2s kHz %-14s %.6g" $fs_khz $name $value]

@@ -330,13 +330,13 @@ proc model::parameter_stimulus {fs_khz with_staircase} {
     set diff [lrepeat [llength $levels] 0]
     set step [lrepeat [llength $levels] 0]
     if {$with_staircase} {
-        # e from -0.9 mV to +0.3 mV, and D from -3 mV to +1.2 mV, since
-        # the derivative comparator trips below -0.5 mV at tt
+        # e from -0.9 mV to +0.3 mV, and D from -21 mV to +3 mV, since
+        # the derivative comparator tripped below -3 mV at tt
         for {set k 0} {$k < $stair_count} {incr k} {
             lappend levels 0
             lappend tone_on 0
             lappend diff [format %.6g [expr {(-0.9e-3 + 0.04e-3 * $k) / 10.0}]]
-            lappend step [format %.6g [expr {-0.5e-3 + 0.7e-3 * $k / ($stair_count - 1)}]]
+            lappend step [format %.6g [expr {-3.5e-3 + 4.0e-3 * $k / ($stair_count - 1)}]]
         }
     }
     dict create amp $tone_amp freq [tone_hz $fs_khz] tau $tone_tau phase $tone_phase \
