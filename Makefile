@@ -7,12 +7,10 @@ SHELL       := /bin/bash
 
 PDK_ROOT    ?= /opt/pdk
 IHP_PDK     := $(PDK_ROOT)/ihp-sg13g2
-STDCELL_LIB := $(IHP_PDK)/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib
 STDCELL_SPI := $(IHP_PDK)/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
 IVERILOG    ?= iverilog
 VVP         ?= vvp
-YOSYS       ?= yosys
 TCLSH       ?= tclsh
 NGSPICE     ?= ngspice
 PYTHON_EXE  ?= python3
@@ -23,9 +21,9 @@ SIM_DIR     ?= /tmp/palvane-logic
 
 LOGIC_BUILD := build/logic
 
-.PHONY: all test check tcl-test rtl-test synth gates-test cosim channel channel-sweep signoff layout layout-plot
+.PHONY: all test check tcl-test rtl-test flow gates-test cosim channel channel-sweep signoff layout layout-plot
 
-all: synth cosim $(LOGIC_BUILD)/stdcells.spice
+all: flow cosim $(LOGIC_BUILD)/stdcells.spice
 
 test: tcl-test rtl-test
 
@@ -55,35 +53,17 @@ $(LOGIC_BUILD)/lms_update_tb.vvp: $(LMS_RTL) tests/lms_update_tb.sv | $(LOGIC_BU
 rtl-test: $(LOGIC_BUILD)/lms_update_tb.vvp
 	$(VVP) -n $<
 
-# Synthesis onto sg13g2_stdcell
-LMS_SYNTH = \
-	read_liberty -lib $(STDCELL_LIB); \
-	read_slang $(LMS_RTL); \
-	hierarchy -check -top lms_update; \
-	synth -top lms_update -flatten; \
-	dfflibmap -liberty $(STDCELL_LIB); \
-	abc -liberty $(STDCELL_LIB); \
-	hilomap -singleton -hicell sg13g2_tiehi L_HI -locell sg13g2_tielo L_LO; \
-	opt_clean -purge; \
-	select -assert-none t:$$*; \
-	check -assert; \
-	tee -q -o $(LOGIC_BUILD)/lms_update.stat stat -liberty $(STDCELL_LIB); \
-	write_verilog -noattr -noexpr -nohex -nodec $(LOGIC_BUILD)/lms_update.v
+# Stock OpenROAD flow: routed layout and its CDL netlist
+FLOW_CDL := build/flow/results/ihp-sg13g2/lms_update/base/6_final.cdl
 
-$(LOGIC_BUILD)/lms_update.v: $(LMS_RTL) | $(LOGIC_BUILD)
-	@echo "yosys: $(LMS_RTL) -> $@"
-	@TMPDIR=/tmp $(YOSYS) -q -l $(LOGIC_BUILD)/yosys.log -p '$(LMS_SYNTH)'
-	@sed -n '/ cells$$/,/^$$/p' $(LOGIC_BUILD)/lms_update.stat
+$(FLOW_CDL): $(LMS_RTL) $(wildcard flow/lms_update/*) scripts/flow.tcl
+	$(TCLSH) scripts/flow.tcl
 
-$(LOGIC_BUILD)/lms_update.spice: $(LOGIC_BUILD)/lms_update.v scripts/gates_to_spice.tcl
-	$(TCLSH) scripts/gates_to_spice.tcl -cells $(STDCELL_SPI) \
-	    -subckt lms_update_gates $< $@
+flow: $(FLOW_CDL)
 
-synth: $(LOGIC_BUILD)/lms_update.spice
-
-# Gate-level transient on the kit cells. The deck includes the gate netlist
-# from build/logic relative to its own folder.
-gates-test: $(LOGIC_BUILD)/lms_update.spice
+# Transient of the flow's netlist on the kit cells. The deck includes the
+# netlist from build/flow relative to its own folder.
+gates-test: $(FLOW_CDL) | $(LOGIC_BUILD)
 	mkdir -p $(SIM_DIR)
 	printf '%s\n' \
 	    'set num_threads=1' \

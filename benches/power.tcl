@@ -13,10 +13,41 @@ source [file join $root scripts bench.tcl]
 set dir $env(SIGNOFF_DIR)
 set vdd $env(SIGNOFF_VDD)
 
-foreach path [list [file join $root build logic lms_update.spice] [file join $root build logic stdcells.spice]] {
+set logic_netlist [file join $root build flow results ihp-sg13g2 lms_update base 6_final.cdl]
+set logic_cells [file join $root build logic stdcells.spice]
+
+foreach path [list $logic_netlist $logic_cells] {
     if {![file exists $path]} {
-        error "power: $path is missing (make synth)"
+        error "power: $path is missing (make all)"
     }
+}
+
+# The flow's CDL orders the ports by name. Each is mapped onto this bench's
+# node, so that a changed port list stops the bench.
+proc logic_nodes {path} {
+    set handle [open $path]
+    set text [read $handle]
+    close $handle
+    regsub -all {\n\+} $text { } text
+    if {![regexp -line {^\.SUBCKT lms_update (.*)$} $text -> ports]} {
+        error "power: no .SUBCKT lms_update in $path"
+    }
+    set names {clk lclk rst_n rst_n err_pos err_pos ddt_pos ddt_pos dac_neg sgn VDD vdd VSS 0}
+    set nodes [lmap port $ports {
+        if {[dict exists $names $port]} {
+            dict get $names $port
+        } elseif {[regexp {^itd\[(\d+)\]$} $port -> bit] && $bit < 12} {
+            string cat itd $bit
+        } elseif {[regexp {^dac_mag\[(\d+)\]$} $port -> bit] && $bit < 7} {
+            string cat m $bit
+        } else {
+            error "power: unexpected port $port of lms_update in $path"
+        }
+    }]
+    if {[llength [lsort -unique $nodes]] != 26 || [llength $nodes] != 26} {
+        error "power: lms_update in $path has ports $ports"
+    }
+    return $nodes
 }
 
 proc header {fs_khz} {
@@ -115,19 +146,20 @@ proc lead_points {edges} {
 # Logic part
 # ------------------------------------------------------------------------------
 
-# The gate netlist is clocked at the mode's rate. err_pos toggles every
+# The flow's netlist is clocked at the mode's rate. err_pos toggles every
 # clock with ddt_pos low, so the counter steps between 0 and -1 and every
 # counter bit changes on every clock. Clocks 1 and 2 hold one step each
 # way, and the static figure is taken over the last quarter period, after
 # the outputs have settled.
 proc logic_power {fs_khz} {
-    global dir root vdd
+    global dir vdd logic_netlist logic_cells
     set tclk [clock_period $fs_khz]
     set edges [logic_edges $tclk 3]
+    set nodes [logic_nodes $logic_netlist]
     set deck "[header $fs_khz]
 rib    ibias vdd 1
-.include [file join $root build logic stdcells.spice]
-.include [file join $root build logic lms_update.spice]
+.include $logic_cells
+.include $logic_netlist
 vlck   lcks  0 pwl([pwl_points 1 [dict get $edges lclk]])
 rlck   lcks  lclk 100
 vrst   rsts  0 pwl([pwl_points 0 [dict get $edges rst_n]])
@@ -136,9 +168,8 @@ verr   errs  0 pwl([pwl_points 0 [dict get $edges err_pos]])
 rerr   errs  err_pos 100
 rddt   0     ddt_pos 100
 vlead  lead  0 pwl([lead_points $edges])
-xlogic lclk rst_n err_pos ddt_pos
-+      itd0 itd1 itd2 itd3 itd4 itd5 itd6 itd7 itd8 itd9 itd10 itd11
-+      sgn m0 m1 m2 m3 m4 m5 m6 vdd 0 lms_update_gates
+xlogic [lrange $nodes 0 12]
++      [lrange $nodes 13 end] lms_update
 
 * the DAC switches' input buffers, about 2 fF a pin
 csgn   sgn   0 2f

@@ -40,7 +40,8 @@ MICN       analog in  x(-1,0), AC-coupled, biased from the same node as MICP
 IBIAS      analog in  100 nA into an nMOS diode, in both modes
 CLK        digital    16 kHz or 2 kHz, 50 % duty cycle within 1 %
 FS16K      digital    static: high for 16 kHz and full bias, low for 2 kHz
-RST_N      digital    clears the ITD counter, active low
+RST_N      digital    clears the ITD counter, active low; rises while CLK is
+                      high, at least 1 us after the CLK edge
 ITD[11:0]  digital    ITD code, two's complement, LSB 14.23 ns
 =========  =========  ==========================================================
 

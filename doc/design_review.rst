@@ -215,7 +215,9 @@ finding. L3 corrects the plan's own fix for DR2.
      - A hand-written converter turns the gate netlist into SPICE.
      - minor
      - The power bench takes the logic from the flow's netlist.
-     - Later, with the flow.
+     - Now: the stock OpenROAD flow writes the routed logic's CDL netlist,
+       which the power bench and the gate-level test include as it is,
+       with the kit's cell SPICE. The converter is removed.
    * - L9
      - The channel's post-processing failed on repeated time points and took
        longer than the simulation.

@@ -1,10 +1,10 @@
 LMS update logic, gate level on sg13g2 cells
 * ============================================================================
-* lms_gates.sp  Transistor-level check of the synthesised LMS logic
+* lms_gates.sp  Transistor-level check of the flow's LMS netlist
 * ============================================================================
 
-* The gate netlist is generated into build/logic by synthesis; the include
-* path is taken relative to this file.
+* The flow writes its CDL netlist into build/flow; the include path is taken
+* relative to this file. The CDL orders the ports by name.
 
 .lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
 .lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_typ
@@ -12,7 +12,7 @@ LMS update logic, gate level on sg13g2 cells
 .temp 27
 
 .include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
-.include ../build/logic/lms_update.spice
+.include ../build/flow/results/ihp-sg13g2/lms_update/base/6_final.cdl
 
 * The kit flip-flops capture the wrong value when ngspice crosses a 10 ns
 * clock edge in steps of 0.3 ns or more, and the truncation error check does
@@ -51,10 +51,10 @@ vddt    ddt_pos 0  pwl(0 0  110n 0  120n 1.2  310n 1.2  320n 0  510n 0  520n 1.2
 * Device under test
 * ----------------------------------------------------------------------------
 
-xdut clk rst_n err_pos ddt_pos
-+    itd0 itd1 itd2 itd3 itd4 itd5 itd6 itd7 itd8 itd9 itd10 itd11
-+    dac_neg dac_mag0 dac_mag1 dac_mag2 dac_mag3 dac_mag4 dac_mag5 dac_mag6
-+    vdd vss lms_update_gates
+xdut clk dac_mag0 dac_mag1 dac_mag2 dac_mag3 dac_mag4 dac_mag5 dac_mag6
++    dac_neg ddt_pos err_pos
++    itd0 itd10 itd11 itd1 itd2 itd3 itd4 itd5 itd6 itd7 itd8 itd9
++    rst_n vdd vss lms_update
 
 * ----------------------------------------------------------------------------
 * Run and checks

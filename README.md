@@ -20,7 +20,9 @@ Cauwenberghs, Sections II and III).
 ```
 
 Each analog block is one hand-written SPICE subcircuit in `spice/`, and
-`spice/palvane_analog.spice` joins them. The logic is `rtl/lms_update.sv`.
+`spice/palvane_analog.spice` joins them. The logic is `rtl/lms_update.sv`,
+placed and routed on sg13g2_stdcell by the stock OpenROAD flow from the
+design configuration and constraints in `flow/lms_update/`.
 The xi10 core is also drawn: `layout/xi10_stage.py` writes its GDS from the
 kit's PCells, and every bench simulates its extracted netlist. The datasheet,
 the design review and a note on every design failure met so far are in
@@ -92,17 +94,19 @@ the comparator's own offset or the instant at which e is read (failure note
 ## Tools
 
 The project needs `signoff`, the sign-off command installed on this machine,
-with ngspice 45, Icarus Verilog 13, Yosys with read_slang, tclsh 8.6 with
-tcllib, a Python with the KLayout module in `$PYTHON_EXE` and the IHP SG13G2
-kit under `$PDK_ROOT`. Only a last line of
+with ngspice 45, Icarus Verilog 13, Yosys with read_slang, OpenROAD,
+OpenROAD-flow-scripts under `$FLOW_HOME`, tclsh 8.6 with tcllib, KLayout
+with its Python module in `$PYTHON_EXE` and the IHP SG13G2 kit under
+`$PDK_ROOT`. Only a last line of
 `SIGNOFF PASS` from `signoff run` is signed off; `SIGNOFF OPEN` means that
 everything that failed is on the pending list.
 
 ## Commands
 
-Both work on a fresh machine with nothing built before.
+All three work on a fresh machine with nothing built before.
 
 ```
+make flow            # the stock OpenROAD flow on lms_update into build/flow (about a minute)
 make channel         # the whole channel at tt on transistors: code trace and figures (about 15 minutes)
 make channel-sweep   # the channel at ss_cold and ff_hot for the inputs of tests/cases/channel_sweep.txt
 make check           # build, Tcl and Icarus tests, the layout, then signoff run on both configurations
@@ -116,5 +120,5 @@ PALVANE_AMP_V and PALVANE_CLOCKS, by default the specification's case. The
 project must sit in a path without capitals, because ngspice lowercases the
 path that d_cosim opens.
 
-`make gates-test` runs the synthesised logic as kit transistors for 41 clocks;
-it takes about 13 minutes and is not part of `make check`.
+`make gates-test` runs the flow's netlist as kit transistors for 41 clocks;
+it takes about 8 minutes and is not part of `make check`.
