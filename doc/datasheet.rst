@@ -144,6 +144,14 @@ feedback factor by a few percent and leaves the gain within 0.70 %
 
 .. image:: layout_xi10_stage.png
 
+The logic is placed and routed on sg13g2_stdcell by the stock OpenROAD flow
+on a die of 115.9 um by 115.9 um, inside the supply rings of the platform's
+grid. It holds 192 cells in 2192 um2 (34 % of the core): 12 flip-flops,
+3 clock buffers, 29 buffers from port buffering and timing repair and
+148 other gates. The detailed router leaves no violations (``make flow`` at
+commit 5448ca2). Its constraints clock lclk at the 62.5 us period of the
+16 kHz mode, which covers the 2 kHz mode as well.
+
 6. Results
 ----------
 

@@ -64,17 +64,20 @@ sign-off prints with their reasons.
 | DAC step against k x 0.2277 us | at most 1 % (project row) | 0.18 / 0.99 / 0.999 % (16 kHz), 0.27 / 0.76 / 1.44 % (2 kHz) | dac_scale, tt / ss_cold / ff_hot, extracted; not met |
 | DAC bit against its share of the full code | at most 0.5 steps (project row) | 0.023 / 0.046 / 0.34 steps worst of both modes | dac_scale, tt / ss_cold / ff_hot, extracted |
 | DAC plates off their node, every bit and both signs | at most 0 (project row) | 0 / 0 / 0 (dout 94 to 100 mV from vref) | dac_map, tt / ss_cold / ff_hot, extracted |
-| Power at 16 kHz | at most 10 uW | 2.03 uW | power, tt, extracted and gate-level logic |
-| Power at 2 kHz | at most 3 uW | 1.11 uW | power, tt, extracted and gate-level logic |
+| Power at 16 kHz | at most 10 uW | 2.03 uW | power, tt, extracted and the flow's logic netlist (commit 5448ca2, `signoff sim signoff/palvane.toml power --corner tt`) |
+| Power at 2 kHz | at most 3 uW | 1.12 uW | power, tt, extracted and the flow's logic netlist (same run) |
+| Routing violations of the logic | at most 0 | 0 | lms_flow, routed lms_update (commit 5448ca2, `make flow`, then `signoff sim signoff/palvane.toml lms_flow --corner tt`) |
+| Worst setup or hold slack of the logic, 5 % derate | at least 0 ns | 0.561 / 0.232 ns | lms_flow, slow / fast Liberty with the flow's SPEF (same run) |
 
-The power divides as the table shows (power, tt, extracted, same run).
+The power divides as the table shows (power, tt, extracted, the run of
+commit 5448ca2 above).
 
 | Part | 16 kHz | 2 kHz |
 |---|---|---|
 | Signal path, bias, reference and DAC | 1.889 uW | 1.073 uW |
 | Comparators | 0.022 uW | 0.004 uW |
 | clock_phases | 0.049 uW | 0.010 uW |
-| Gate-level logic | 0.066 uW | 0.028 uW |
+| Logic, the flow's netlist | 0.068 uW | 0.033 uW |
 
 The DAC scale misses its row at ff_hot in 2 kHz mode (1.44 %) and sits at
 0.99 % and 0.999 % at ss_cold and ff_hot in 16 kHz mode. The kit's capacitor
@@ -120,5 +123,7 @@ PALVANE_AMP_V and PALVANE_CLOCKS, by default the specification's case. The
 project must sit in a path without capitals, because ngspice lowercases the
 path that d_cosim opens.
 
-`make gates-test` runs the flow's netlist as kit transistors for 41 clocks;
-it takes about 8 minutes and is not part of `make check`.
+`make flow` took 61 s of wall time and 73 s of CPU time at commit 5448ca2,
+and `make gates-test`, which runs the flow's netlist as kit transistors for
+41 clocks, took 8.5 minutes with 10 of 10 checks passed. Neither of these
+times was taken in CI. gates-test is not part of `make check`.
