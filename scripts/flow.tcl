@@ -1,6 +1,7 @@
-# ==============================================================================
-# flow.tcl  Stock OpenROAD flow run of lms_update
-# ==============================================================================
+# ------------------------------------------------------------------------------
+# flow.tcl
+# Stock OpenROAD flow run of lms_update
+# ------------------------------------------------------------------------------
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 set work [file join $root build flow]

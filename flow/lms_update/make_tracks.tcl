@@ -1,6 +1,7 @@
-# ==============================================================================
-# make_tracks.tcl  Routing tracks on the sg13g2_stdcell grid
-# ==============================================================================
+# ------------------------------------------------------------------------------
+# make_tracks.tcl
+# Routing tracks on the sg13g2_stdcell grid
+# ------------------------------------------------------------------------------
 
 # The platform's tracks miss the cell pins. The site is 0.48 um wide and the
 # row 3.78 um (nine 0.42 um tracks), so Metal1 to Metal5 use that grid.
