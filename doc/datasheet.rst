@@ -40,7 +40,8 @@ MICN       analog in  x(-1,0), AC-coupled, biased from the same node as MICP
 IBIAS      analog in  100 nA into an nMOS diode, in both modes
 CLK        digital    16 kHz or 2 kHz, 50 % duty cycle within 1 %
 FS16K      digital    static: high for 16 kHz and full bias, low for 2 kHz
-RST_N      digital    clears the ITD counter, active low
+RST_N      digital    clears the ITD counter, active low; rises while CLK is
+                      high, at least 1 us after the CLK edge
 ITD[11:0]  digital    ITD code, two's complement, LSB 14.23 ns
 =========  =========  ==========================================================
 
@@ -142,6 +143,14 @@ feedback factor by a few percent and leaves the gain within 0.70 %
 (core_gain, every corner, extracted).
 
 .. image:: layout_xi10_stage.png
+
+The logic is placed and routed on sg13g2_stdcell by the stock OpenROAD flow
+on a die of 115.9 um by 115.9 um, inside the supply rings of the platform's
+grid. It holds 192 cells in 2192 um2 (34 % of the core): 12 flip-flops,
+3 clock buffers, 29 buffers from port buffering and timing repair and
+148 other gates. The detailed router leaves no violations (``make flow`` at
+commit 5448ca2). Its constraints clock lclk at the 62.5 us period of the
+16 kHz mode, which covers the 2 kHz mode as well.
 
 6. Results
 ----------
