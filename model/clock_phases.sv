@@ -11,9 +11,9 @@ module clock_phases (
     output logic lclk
 );
 
-    // Edges as clock_phases gives them at tt. phi1e ends the sampling of
-    // C1 2 ns after the clk fall, the comparators decide 2 ns after the clk
-    // rise, and the logic clock follows phi1.
+    // Edges of the bench phases, which the parameter runs use. phi1e ends
+    // the sampling of C1 2 ns after the clk fall, the strobe rises 2 ns
+    // after the clk rise, and the logic clock follows phi1.
     initial begin
         phi1e  = 1'b1;
         strobe = 1'b0;
