@@ -23,7 +23,7 @@ SIM_DIR     ?= /tmp/palvane-logic
 
 LOGIC_BUILD := build/logic
 
-.PHONY: all test check tcl-test rtl-test synth gates-test cosim channel channel-sweep signoff layout layout-plot
+.PHONY: all test check tcl-test rtl-test synth gates-test cosim channel channel-sweep signoff layout layout-plot plots
 
 all: synth cosim $(LOGIC_BUILD)/stdcells.spice
 
@@ -151,3 +151,18 @@ SWEEP_JOBS ?= 4
 
 channel-sweep: all layout
 	$(TCLSH) scripts/channel_sweep.tcl -jobs $(SWEEP_JOBS)
+
+# ----------------------------------------------------------------------------
+# Datasheet plots
+# ----------------------------------------------------------------------------
+
+# Drawn from the logs of a finished signoff run, by default a whole
+# `signoff run`. CHANNEL_RUNS may list several folders, such as one
+# `signoff sim --out` folder a corner. Needs gnuplot, so outside CI.
+PLOT_RUN     ?= build/signoff/palvane
+CHANNEL_RUNS ?= $(PLOT_RUN)
+NOISE_RUN    ?= $(PLOT_RUN)
+
+plots:
+	$(TCLSH) scripts/plot_channel.tcl $(CHANNEL_RUNS)
+	$(TCLSH) scripts/plot_noise.tcl $(NOISE_RUN)

@@ -10,7 +10,9 @@
 # differential output noise at the strobe over the gradient gain of 10.
 # Correlated double sampling removes what lies below the clock rate, so both
 # are integrated from fs/2 up, and both are taken as white sampled noise.
-# vref is an ideal source here because it is common to both sides.
+# vref is an ideal source here because it is common to both sides. The
+# input-referred density of each part is written to noise_reset.dat and
+# noise_amplify.dat for the datasheet's plot.
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root scripts meas.tcl]
@@ -158,6 +160,7 @@ dict for {sum list} $caps {
 if {$c1 <= 0 || $c2 <= 0} {
     error "noise: C1 (sump to botp) or C2 (sump to fbp) not found"
 }
+set gain [expr {2.0 * $c1 / $c2}]
 
 # ------------------------------------------------------------------------------
 # 2. reset: frozen charge referred to x+ - x-
@@ -167,9 +170,14 @@ if {$c1 <= 0 || $c2 <= 0} {
 # ------------------------------------------------------------------------------
 set deck "[frame reset]bq q 0 v = (([dict get $charge sump]) - ([dict get $charge sumn])) / (2 * [format %.6e $c1])
 .control
+set wr_singlescale
+set wr_vecnames
 noise v(q) vmp dec 20 [format %g $f_low] 10g
 let total = onoise_total
 echo \"reset_total = \$&total\"
+setplot noise1
+let reset = onoise_spectrum
+wrdata [file join $dir noise_reset.dat] reset
 .endc
 .end
 "
@@ -187,9 +195,14 @@ rsrvn srvn srvnf 1e6 noisy=0
 csrvn srvnf 0 1e6
 rsetn srvnf xdut.sumn 1e12 noisy=0
 .control
+set wr_singlescale
+set wr_vecnames
 noise v(outp,outn) vmp dec 20 [format %g $f_low] 10g
 let total = onoise_total
 echo \"amplify_total = \$&total\"
+setplot noise1
+let amplify = onoise_spectrum / [format %.6e $gain]
+wrdata [file join $dir noise_amplify.dat] amplify
 .endc
 .end
 "
@@ -198,7 +211,6 @@ set amplify_rms [bench::value [bench::ngspice $dir noise_amplify $deck] amplify_
 # ------------------------------------------------------------------------------
 # Input-referred, in band
 # ------------------------------------------------------------------------------
-set gain [expr {2.0 * $c1 / $c2}]
 set input_var [expr {$reset_rms ** 2 + ($amplify_rms / $gain) ** 2}]
 set band_share [expr {($band_hi - $band_lo) / ($fs / 2)}]
 
