@@ -14,7 +14,14 @@ set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root scripts plot.tcl]
 
 set corners {tt ss_cold ff_hot}
-set colours {tt #0060ad ss_cold #009e73 ff_hot #d55e00}
+
+# Corners often agree clock for clock, so each is drawn narrower than the
+# one before it and all stay visible.
+set styles {
+    tt      "lines lw 6 lc rgb '#9ecae1'"
+    ss_cold "lines lw 3 lc rgb '#009e73'"
+    ff_hot  "lines lw 1 lc rgb '#d55e00'"
+}
 set tau_us  1.480
 set output  [file join $root doc channel_code.png]
 set runs    {}
@@ -60,8 +67,8 @@ foreach corner $corners {
     lassign [plot::channel_codes [plot::read_file $log] $log] clocks codes
     puts "plot_channel: $corner from $log, [llength $clocks] clocks, final code [lindex $codes end]"
     set item [dict create name $corner title $corner x $clocks y $codes]
-    if {[dict exists $colours $corner]} {
-        dict set item with "lines lw 2 lc rgb '[dict get $colours $corner]'"
+    if {[dict exists $styles $corner]} {
+        dict set item with [dict get $styles $corner]
     }
     lappend series $item
     lappend found $corner
@@ -74,7 +81,8 @@ if {[llength $found] == 0} {
 # ------------------------------------------------------------------------------
 # Plot
 # ------------------------------------------------------------------------------
-lappend series [dict create name true_delay title [format "true delay, %.3f us (%.1f LSB)" $tau_us $true_code] \
+lappend series [dict create name true_delay \
+    title [format "true delay, %.3f us (%.1f LSB)" $tau_us $true_code] \
     x [list 0 $last_clock] y [list $true_code $true_code] with "lines dt 2 lw 1.5 lc rgb 'black'"]
 
 set settings [dict create \
