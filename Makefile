@@ -134,7 +134,9 @@ channel-sweep: all layout
 PLOT_RUN     ?= build/signoff/palvane
 CHANNEL_RUNS ?= $(PLOT_RUN)
 NOISE_RUN    ?= $(PLOT_RUN)
+MODEL_RUN    ?= $(PLOT_RUN)
 
 plots:
 	$(TCLSH) scripts/plot_channel.tcl $(CHANNEL_RUNS)
 	$(TCLSH) scripts/plot_noise.tcl $(NOISE_RUN)
+	$(TCLSH) scripts/plot_itd.tcl $(MODEL_RUN)
