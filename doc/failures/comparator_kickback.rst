@@ -30,14 +30,19 @@ Cause
    ideal sources through 1 kohm.
 
 Fix
-   Not made yet. Which difference between the two sides sets the unequal
-   kick (the DAC units on the n-side summing node at the dither codes, the
-   extracted output wiring, or the two amplifiers' output conductances) is
-   not separated. A preamplifier or a switch that isolates the xi10 outputs
-   from the latch during regeneration would cut the kick itself. Until
-   then the model's parameters must take this offset from a run of the
-   comparator loaded by the xi10 stage at each corner, not from the
-   comparator bench.
+   Not made in the circuit. Which difference between the two sides sets the
+   unequal kick (the DAC units on the n-side summing node at the dither
+   codes, the extracted output wiring, or the two amplifiers' output
+   conductances) is not separated. A preamplifier or a switch that isolates
+   the xi10 outputs from the latch during regeneration would cut the kick
+   itself.
+
+   The model carries it. Its parameter run ends with a staircase of e at
+   code zero on the xi10 outputs with the comparator in place, and the trip
+   point read against e 20 ns ahead of the strobe is -0.13 mV at tt and
+   -0.26 mV at ff_hot. With it the model's decisions agree with the
+   transistors' in 192 of 192 clocks at tt and 189 of 192 at ff_hot
+   (channel_agree).
 
 Run
    Channel at ff_hot, 192 clocks, at commit 9a60030 (wire loads on the
