@@ -116,7 +116,6 @@ proc plot::xy_script {settings series} {
     set lines {}
     lappend lines "set terminal $terminal noenhanced size $width,$height [Font $terminal]"
     lappend lines "set output [quote [dict get $settings output]]"
-    lappend lines "set encoding utf8"
     foreach key {title xlabel ylabel} {
         lappend lines "set $key [quote [dict get $settings $key]]"
     }

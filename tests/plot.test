@@ -10,6 +10,11 @@ set root  [file dirname $here]
 set cases [file join $here cases plot]
 source [file join $root scripts plot.tcl]
 
+# scratch folders outside the work tree
+set scratch [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}] palvane-plot-test-[pid]]
+file mkdir $scratch
+configure -tmpdir $scratch
+
 
 proc channel_script {args} {
     global root
@@ -73,7 +78,6 @@ test script-1 {an xy script sets the page and plots each series} -body {
 } -result [join {
     {set terminal pngcairo noenhanced size 640,400 font 'DejaVu Sans,10'}
     {set output 'out.png'}
-    {set encoding utf8}
     {set title 'A b'}
     {set xlabel 'X'}
     {set ylabel ''}
@@ -240,4 +244,5 @@ test run-3 {an xy plot writes a PNG} -setup {
     file delete -force $folder
 } -result 1
 
+file delete -force $scratch
 cleanupTests
