@@ -1,16 +1,21 @@
 Palvane datasheet
 =================
 
-1. Design
----------
+1. Description
+--------------
 
-Palvane estimates the interaural time difference between two opposite
-microphones of a four-microphone array 10 mm across, where the largest ITD is
-29.15 us. With x+ = s(t + tau/2) and x- = s(t - tau/2), the difference
-x+ - x- is close to tau ds/dt. The gradient stage forms e = 10 (x+ - x-)
-from the samples at the end of each half period, and the derivative stage
-forms D = Gd (xcm[n] - xcm[n-1/2]) of the common mode. The DAC couples k units
-of D into the n-side summing node, so at code k
+Palvane estimates the interaural time difference (ITD) between two opposite
+microphones of a four-microphone array 10 mm across, where the largest ITD
+is 29.15 us. It is built in IHP SG13G2 with sg13_lv devices, runs from
+1.2 V and draws about 2 uW, and delivers a 12-bit code with an LSB of
+14.23 ns. The method is the gradient flow of Micropower Gradient Flow
+Acoustic Localizer, Sections II and III.
+
+With x+ = s(t + tau/2) and x- = s(t - tau/2), the difference x+ - x- is
+close to tau ds/dt. The gradient stage forms e = 10 (x+ - x-) from the
+samples at the end of each half period, and the derivative stage forms
+D = Gd (xcm[n] - xcm[n-1/2]) of the common mode. The DAC couples k units of
+D into the n-side summing node, so at code k
 
     e = (2 tau C1 / C2 - k cu Gd T / (2 C2)) ds/dt,
 
@@ -26,8 +31,19 @@ noise cancel. A 1 pF capacitor on each T-switch midpoint holds that
 amplifier's own trip point through phi2, so the open inner device has almost
 no voltage across it.
 
-2. Ports
---------
+The block diagram shows the signal path and the loop.
+
+::
+
+   MICP --+--> xi10_stage (C1/C2, DAC arrays) --> outp, outn --> comparator --> err_pos --+
+   MICN --+                ^ bottom plates                                                |
+          |          dac_switches <-- sgn, m[6:0] <-- lms_update (12-bit counter) <-------+
+          |                ^ dout, ddum                                                   |
+          +--> xi00_derivative (C1d in 8 segments) --> ddum, dout --> comparator --> ddt_pos
+   IBIAS --> bias_mirror     VDD --> reference_divider --> vref     CLK --> clock_phases
+
+2. Pins
+-------
 
 The pins are listed below.
 
@@ -51,10 +67,32 @@ levels must differ by at most 0.1 mV: the gradient stage amplifies x+ - x- by
 dead band of 0.16 us around the true delay. Both pins must therefore be
 AC-coupled and biased from one node.
 
-3. Blocks
+3. Operating conditions
+-----------------------
+
+The IP is specified over the conditions in the table. The three sign-off
+corners are the typical one and the two ends of process, supply and
+temperature.
+
+====================  =============================================================
+Condition             Range
+====================  =============================================================
+Supply                1.08 V to 1.32 V
+Temperature           0 C to 70 C
+Input                 100 mV peak full scale a microphone, 1 kohm source
+Band, 16 kHz mode     100 Hz to 1.5 kHz
+Band, 2 kHz mode      50 Hz to 300 Hz
+Bias                  100 nA into IBIAS
+Corner tt             tt devices, typical passives, 1.20 V, 27 C
+Corner ss_cold        ss devices, wcs passives, 1.08 V, 0 C
+Corner ff_hot         ff devices, bcs passives, 1.32 V, 70 C
+====================  =============================================================
+
+4. Blocks
 ---------
 
-Each block is one subcircuit in ``spice/``.
+Each block is one subcircuit in ``spice/``, and the logic is
+``rtl/lms_update.sv``.
 
 =================  =============================================================
 Cell               Contents
@@ -65,7 +103,7 @@ xi10_stage         two amplifiers, C1 = 5 x 0.2 pF and C2 = 0.2 pF a side, input
                    and feedback transmission gates, reset T-switch of two
                    0.15/0.13 um nMOS with a 1 pF midpoint hold, both 7-bit DAC
                    arrays of 2.168 fF units with 17 dummy units on each summing
-                   node; drawn (section 5)
+                   node; drawn (section 9)
 xi00_derivative    two amplifiers; C1d of 16 x 42.3 fF in eight segments (seven
                    parked on vref at 2 kHz), C2d = 46 units and their 10 fF
                    wiring share, T-switches as in xi10_stage; the dummy's C1d
@@ -80,6 +118,8 @@ bias_mirror        IBIAS mirror, 4:1 mode ratio, cascode biases from a replica o
 reference_divider  vref = VDD/2 from 2 x 2.4 Mohm rhigh with 20 pF
 clock_phases       non-overlapping phi1 and phi2 with complements, phi1e, the
                    comparator strobe and the logic clock
+lms_update         saturating 12-bit counter and the rounded, clamped DAC level;
+                   192 cells of sg13g2_stdcell after the stock OpenROAD flow
 =================  =============================================================
 
 Every internal switching node of clock_phases, comparator and dac_switches
@@ -88,7 +128,213 @@ micrometre of its expected length, 0.6 fF to 7 fF). The comparator's output
 latch carries a nodeset, which gives the operating point a state to start
 from and is overwritten by the first strobe.
 
-4. Timing
+5. Results
+----------
+
+Every figure in this section comes from one whole sign-off of a clean clone
+of commit 88d7b64 through ``.ci/run`` (the CI run below), unless a line
+names another run. The transistor figures simulate the drawn xi10 core as
+extracted (capacitance only) with every other block as its schematic and
+estimated wire loads. Model figures use the real-number model with
+parameters from block runs at the same corner. The table gives the worst
+figure of each row at each corner, over both modes and every mismatch
+sample where the row has them. A dash marks a corner at which the row is
+not judged.
+
+=====================  ==============  ==========  ==========  ==========  ===========  ===========
+Row                    Limit           tt          ss_cold     ff_hot      Netlist      Bench
+=====================  ==============  ==========  ==========  ==========  ===========  ===========
+channel_itd_tt         <= 0.5 us       0.007       --          --          extracted    channel
+channel_itd_corners    <= 0.5 us       --          0.007       0.005       extracted    channel
+channel_agree          >= 95 %         100         100         98.4        model vs.    channel
+                                                                           extracted
+channel_code           <= 20 steps     0           0           0           model vs.    channel
+                                                                           extracted
+logic_slips            <= 0 clocks     0           0           0           extracted    channel
+channel_iterations     <= 3000         2841        2830        2931        extracted    channel
+model_xi10             <= 2 % FS       1.22        1.20        1.32        model vs.    model_xi10
+                                                                           extracted
+model_itd (stretch)    <= 1 us rms     0.42        --          --          model        model_itd
+noise_xi10             <= 100 uVrms    35.7        69.6        47.6        extracted    noise
+gain_xi10              <= 2 %          0.50        0.51        0.64        extracted    gain
+cm_leak                <= -40 dB       -76.0       -73.1       -73.5       extracted    cmleak
+e_offset               <= 2 mV         1.58        1.24        1.93        extracted    cmleak
+settle_xi10            <= 0.1 %        --          0.025       --          extracted    settle
+settle_ddt             <= 0.1 %        --          0.051       --          extracted    settle
+pm_xi10                >= 60 deg       88.1        87.4        87.8        schematic    stability
+pm_ddt                 >= 60 deg       89.1        88.7        89.0        schematic    stability
+a0_amp                 >= 72 dB        61.3        48.1        62.5        schematic    stability
+clock_hold             >= 3            3.90        3.26        3.79        extracted    clock
+clock_gap              >= 3 ns         4.99        6.52        4.33        extracted    clock
+comparator_offset      <= 3 mV         1.99        1.59        2.64        schematic    comparator
+dac_scale              <= 1 %          0.27        0.99        1.44        extracted    dac_scale
+dac_linearity          <= 0.5 steps    0.023       0.046       0.34        extracted    dac_scale
+dac_map                <= 0 plates     0           0           0           extracted    dac_map
+d_offset (stretch)     <= 3.2 mV       0.99        1.06        1.45        extracted    doffset
+power_16k              <= 10 uW        2.03        --          --          extracted,   power
+                                                                           flow logic
+power_2k               <= 3 uW         1.12        --          --          extracted,   power
+                                                                           flow logic
+lms_bench              <= 0 failures   0           --          --          RTL          lms_bench
+lms_reset              <= 0 outputs    0           --          --          RTL          lms_reset
+lms_route              <= 0            0           --          --          routed       lms_flow
+lms_slack_slow         >= 0 ns         0.561       --          --          routed       lms_flow
+lms_slack_fast         >= 0 ns         0.232       --          --          routed       lms_flow
+core_gain              <= 2 %          0.50        0.51        0.70        extracted    core_gain
+=====================  ==============  ==========  ==========  ==========  ===========  ===========
+
+Rows channel_itd_tt, channel_agree, channel_code, model_xi10, model_itd,
+noise_xi10, cm_leak, gain_xi10, settle_xi10, settle_ddt, pm_xi10, pm_ddt,
+power_16k, power_2k and the lms rows are the specification's, and
+core_gain is the drawn core's own configuration. The others are the
+project's. model_itd and d_offset are stretch rows, which are printed and
+gate nothing. The sign-off of palvane.toml ended SIGNOFF OPEN, with 27 of
+29 spec items passed and a0_amp and dac_scale on the pending list
+(section 10), and its three planted faults caught: DAC bits 2 and 3
+swapped (dac_map), the select of DAC bit 5 taken from bit 4 (model_xi10,
+9.7 % to 9.9 % of full scale in 16 kHz mode and 2.3 % to 2.5 % in 2 kHz
+mode, at every corner) and a counter that wraps at the top (lms_bench). The sign-off of xi10_stage.toml ended SIGNOFF PASS, with
+its layout fault caught. The whole CI run took 37 minutes of wall time and
+183 CPU-minutes on 8 cores.
+
+The channel runs 192 clocks of the specification's case, a 1 kHz, 100 mV
+tone at 1.480 us (code 104), in 16 kHz mode from reset, with the logic
+under co-simulation. The code climbs one step a clock until it nears code
+104, with a pause near code 90 at ff_hot, and then dithers about the true
+code. The plot shows the trace at each corner from
+the CI run; tt and ss_cold give the same code at every clock.
+
+.. image:: channel_code.png
+
+The channel's error decisions agree with the model's, fed the
+transistors' own code, in every clock at tt and ss_cold and in 189 of 192
+at ff_hot, where the strobe's kickback into the xi10 outputs sets the
+error comparator's trip point at -0.26 mV. With 0.1 mV added to the
+model's e, the recorded case of the design review's DR3, agreement is
+97.4 %, 97.4 % and 95.8 %. The model's own closed loop ends on code 104 at
+every corner, as the transistors do.
+
+The noise is an estimate: ngspice has no periodic noise analysis, so the
+noise bench adds the .noise of each stage held in its amplify phase to
+the sampled kT/C of the netlist's capacitors. The plot gives the
+input-referred density at tt.
+
+.. image:: noise_spectrum.png
+
+The power divides as the table shows (power, tt, the CI run).
+
+=======================================  ========  ========
+Part                                     16 kHz    2 kHz
+=======================================  ========  ========
+Signal path, bias, reference and DAC     1.889 uW  1.073 uW
+Comparators                              0.022 uW  0.004 uW
+clock_phases                             0.049 uW  0.010 uW
+Logic, the flow's netlist                0.068 uW  0.033 uW
+Total                                    2.027 uW  1.119 uW
+=======================================  ========  ========
+
+6. Model
+--------
+
+The real-number model in ``model/`` is SystemVerilog and runs in Icarus.
+Each block is a module that follows its equation at the phase edges:
+
+- xi10_stage holds x+ and x- at the fall of phi1e and forms
+  e = (Gx/2) ((x+[n-1/2] - x-[n]) - (x-[n-1/2] - x+[n])) + e0 - q at the
+  strobe, one term for each side's C1.
+- xi00_derivative gives D = Gd (xcm[n] - xcm[n-1/2]) + D0.
+- dac gives the charge q = k s (1 - d |k|) D for level k, with the step s
+  and droop d of the polarity in use.
+- comparator decides e > t (and D > t) 5 ns after the strobe.
+- lms_update is the RTL itself.
+
+The parameters come from a block run of the DAC path (both stages, the DAC
+switches, both comparators, bias and reference, with bench phases) at the
+same corner and mode, which every model bench makes for itself. The run
+holds a tone period at code zero and half a period at each of +7, -7, +127
+and -127 of a tone at fs/16 (fs/8 in 2 kHz mode) at 2 us, and a line fit
+against the model with unit gains gives Gx, e0, Gd and D0, and a fit on
+the remainder gives s and d for each sign. In 16 kHz mode a staircase at
+code zero follows, with e in 0.04 mV steps and D in 0.8 mV steps, and the
+comparators' trip points t are read there against e and D 20 ns ahead of
+the strobe, so they carry the strobe's kickback. Gx and Gd are read at the
+strobe, so they also carry the settling residue (at most 0.051 % at
+ss_cold, settle), which has no parameter of its own. The table gives the
+16 kHz parameters of the channel bench in the CI run.
+
+=====================  ==========  ==========  ==========
+Parameter              tt          ss_cold     ff_hot
+=====================  ==========  ==========  ==========
+Gx                     9.952       9.942       9.948
+e0 (mV)                -0.097      -0.060      -0.146
+Gd                     5.979       6.011       5.921
+D0 (mV)                0.020       -0.062      0.096
+s, positive            0.011542    0.011375    0.011712
+d, positive            1.6e-5      2.2e-5      1.7e-5
+s, negative            0.011525    0.011359    0.011693
+d, negative            1.1e-5      1.7e-5      1.1e-5
+t, error (mV)          -0.128      -0.049      -0.256
+t, derivative (mV)     -2.96       -0.59       -4.48
+=====================  ==========  ==========  ==========
+
+model_xi10 compares the model with the transistors on the xi10 output in a
+second run of the same path with a tone at 0.7 of the first, 80 mV, at
+-7 us, and a level that changes every two clocks through both polarities
+up to full code. The worst difference is 1.22 %, 1.20 % and 1.32 % of the
+250 mV full scale in 16 kHz mode and 0.15 %, 0.10 % and 0.24 % in 2 kHz
+mode. The largest differences in 16 kHz mode, 2.5 mV to 3.0 mV at tt,
+fall at full level reached from a level of the other sign. The model holds
+nothing from one clock to the next, and whether the reference's recovery
+from the levels before sets these differences was not separated.
+
+model_itd runs the model at tt on seeded broadband noise, 35 mV rms over
+100 Hz to 1.5 kHz with independent microphone noise 35 dB below, at eight
+delays from -19.3 us to 18.4 us for 4096 clocks each. The ITD error over
+the last 1024 clocks is 0.42 us rms. The same bench sweeps a 1 kHz tone
+across DAC level 6 in eighths of a step, 192 clocks each, and a tone over
+the whole range in both modes, 2400 clocks each. The plot gives the
+settled code less the true delay (model_itd, tt, the CI run).
+
+.. image:: itd_transfer.png
+
+In 16 kHz mode the model's scale lies about 4 % beyond the true delay, so
+the error grows to about 1.2 us at the ends of the range. In 2 kHz mode it
+stays within 0.4 us. The sweep across level 6 reads within half a step at seven of the
+nine points and 0.71 and 0.59 steps off at 6 6/8 and 6 7/8 (section 10).
+
+7. Logic
+--------
+
+lms_update is checked in Icarus by lms_bench, which compares every output
+twice a clock with a reference written from the update and DAC equations.
+It covers every sign pair, both saturation ends, the DAC level and sign at
+7, 8, -8, -9, 2047 and -2048 and at every code on a walk over the range,
+asynchronous resets in mid-count and 24,000 seeded random clocks, and it
+runs a second lms_update inside the model's closed loop and checks each of
+its updates. lms_reset starts every input unknown and counts unknown
+output bits at twelve instants around reset. The table gives the figures
+of the CI run.
+
+================================  ==========
+Figure                            Value
+================================  ==========
+lms_bench failures                0
+lms_reset unknown outputs         0
+Routing violations                0
+Worst slack, slow corner          0.561 ns
+Worst slack, fast corner          0.232 ns
+================================  ==========
+
+The stock OpenROAD flow (``make flow``) places and routes the logic on
+sg13g2_stdcell at the slow and fast corners. Its constraints clock lclk at
+the 62.5 us period of 16 kHz mode, which covers 2 kHz mode as well, with a
+5 % derate. The decisions must settle 10 ns before the lclk edge, RST_N
+must rise between 900 ns and half a period after it, and the code must
+settle within half a period, before phi2 uses it. Hold is the worst check
+at both corners. The power bench and ``make gates-test`` take the logic
+from the flow's own CDL netlist.
+
+8. Timing
 ---------
 
 The clk edges set every phase. At the rising edge the strobe rises at once
@@ -97,9 +343,8 @@ eight long-channel inverters and then falls, phi1e rises with it, and phi1
 and the logic clock rise after the non-overlap gap. At the falling edge phi1e
 falls at once, which is the sampling instant, phi1 falls after the same
 chain, and phi2 rises after the gap. The table gives the clock bench's
-figures from the clean-clone CI run of commit 3fca284 (extracted xi10 core,
-wire loads on the digital nodes), with the decision time of a comparator
-for a 10 uV input on the same strobe.
+figures from the CI run, with the decision time of a comparator for a
+10 uV input on the same strobe.
 
 ==========================  =======  =======  =======
 Figure                      tt       ss_cold  ff_hot
@@ -114,7 +359,7 @@ phi1e ahead of phi1 (ns)    20.2     24.2     19.1
 The project holds the hold at three decision times or more and both gaps at
 3 ns or more, at every corner.
 
-5. Layout
+9. Layout
 ---------
 
 The xi10 core is drawn by a KLayout script from the kit's PCells and is
@@ -124,10 +369,11 @@ inside a ring of dummy units, and the amplifiers, switches and T-switches
 lie in one row below. Each dummy under a live column has its bottom plate
 on vss, so that no unit sits beside a plate on its own summing node, and
 every unit carries the same 0.22 fF of its column's TopMetal1 strip. C2d
-carries that share as well, which keeps the DAC step. Each summing node runs on TopMetal1 away from its
-output, with grounded Metal4 and vss tracks where they meet. The table gives
-the extracted coupling (signoff extract, capacitance only, in the CI run of
-commit 3fca284).
+carries that share as well, which keeps the DAC step. Each summing node
+runs on TopMetal1 away from its output, with grounded Metal4 and vss
+tracks where they meet. The table gives the extracted coupling (signoff
+extract, capacitance only, gain bench in the CI run, and the clean-clone
+CI run of commit 3fca284 for the two summing nodes).
 
 =================  =========
 Net pair           Coupling
@@ -144,16 +390,33 @@ feedback factor by a few percent and leaves the gain within 0.70 %
 
 .. image:: layout_xi10_stage.png
 
-The logic is placed and routed on sg13g2_stdcell by the stock OpenROAD flow
-on a die of 115.9 um by 115.9 um, inside the supply rings of the platform's
-grid. It holds 192 cells in 2192 um2 (34 % of the core): 12 flip-flops,
-3 clock buffers, 29 buffers from port buffering and timing repair and
-148 other gates. The detailed router leaves no violations (``make flow`` at
-commit 5448ca2). Its constraints clock lclk at the 62.5 us period of the
-16 kHz mode, which covers the 2 kHz mode as well.
+The logic is placed and routed on a die of 115.9 um by 115.9 um, inside
+the supply rings of the platform's grid. It holds 192 cells in 2192 um2
+(34 % of the core): 12 flip-flops, 3 clock buffers, 29 buffers from port
+buffering and timing repair and 148 other gates (``make flow`` at commit
+5448ca2).
 
-6. Results
-----------
+10. Not met
+-----------
 
-The results are listed in the README with the bench, corner and netlist of
-each figure.
+Every item that is not met stands in ``signoff/pending``, which sign-off
+prints with its reason. The rows and findings below are open.
+
+- a0_amp, the project's open-loop gain row, reads 48.1 dB at ss_cold in
+  2 kHz mode and 61.3 dB to 63.5 dB elsewhere against 72 dB. The kit's
+  nMOS reaches an intrinsic gain of only 35 to 50 at 0.2 V, so a single
+  telescopic stage stops near 65 dB at mid-rail and falls where the nMOS
+  cascode loses headroom. The gain-error rows it budgets for are met with
+  margin (gain_xi10 0.64 % worst against 2 %).
+- dac_scale, the project's DAC step row, reads 1.44 % at ff_hot in 2 kHz
+  mode against 1 %, and 0.99 % and 1.00 % at ss_cold and ff_hot in 16 kHz
+  mode. The kit scales the cparasitic that stands for C2d's wiring share
+  with the capacitor corner, while the extracted wiring of the DAC units
+  stays fixed.
+- The model's 16 kHz scale lies about 4 % beyond the true delay, as the
+  channel's balance point does, so the sweep across one DAC step misses
+  the design review's half step at two of nine points (0.71 steps).
+- The crossing corners, the run times above the plan's 3 minutes
+  (model_xi10 6.5 minutes a corner, model_itd 8.3 minutes, power about
+  6 minutes, the channel about 16 minutes a corner) and two bench details
+  stand in the pending list with their reasons.

@@ -52,7 +52,12 @@ The table lists each finding with its failing case, severity and fix.
      - Now: the channel bench with that delay and phase runs at every
        corner and prints e and both decisions per clock and the smallest
        settled e; a run at reltol 2e-5 outside CI gave the same 192
-       decisions, with e within 5.2 uV. Later: agreement against the model.
+       decisions, with e within 5.2 uV. The bench feeds the model the
+       transistors' code and prints channel_agree (100 / 100 / 98.4 %) and
+       channel_code (0 / 0 / 0 steps), with the model's parameters from a
+       block run at the same corner, and the recorded case of 0.1 mV more
+       in the model's e (97.4 / 97.4 / 95.8 %), in the clean-clone CI run
+       of commit 88d7b64.
    * - DR4
      - The common-mode bench would judge 2 kHz mode at its Nyquist frequency,
        with a reading set by the tone's start phase.
@@ -68,8 +73,11 @@ The table lists each finding with its failing case, severity and fix.
      - DAC level (itd + 8) >>> 4, clamped to plus and minus 127.
      - Now: the lms_bench bench in Icarus, which checks the DAC outputs at
        every code from -2048 to 2047, and at 7, 8, -8, -9, 2047 and -2048
-       against values worked by hand. Later: the model sweep across one DAC
-       step.
+       against values worked by hand. The model_itd bench sweeps the true
+       delay across DAC level 6 in eighths: seven of nine points read
+       within half a step, and 6 6/8 and 6 7/8 read 0.71 and 0.59 steps
+       off, because the 16 kHz scale lies about 4 % beyond the true delay
+       (M8). That miss stands in the pending list.
    * - DR6
      - A comparator offset makes a dead band of 0.16 us per mV.
      - moderate
@@ -78,7 +86,9 @@ The table lists each finding with its failing case, severity and fix.
      - Now: the comparator bench (10 mismatch samples at every corner) and
        the project row comparator_offset, at most 3 mV. The pair is 39 um2 a
        side, since 16 um2 gave 1.38 mV sigma for the pair's difference.
-       Later: the model's stretch row.
+       The model carries each comparator's trip point from a staircase on
+       the loaded path, and model_itd reads 0.42 us rms on broadband noise
+       at 35 dB SNR (stretch row, tt).
    * - DR7
      - The plan's noise total was mis-added.
      - moderate
@@ -303,7 +313,9 @@ and ff_hot. The table lists the eight findings.
        and the whole CI within 150 CPU-minutes.
      - Now: channel_iterations at every corner, the DAC fault aimed at the
        short routing bench dac_map, and the wall and CPU time that .ci/run
-       prints at its end.
+       prints at its end. With the model's benches, the flow and two more
+       faults, the clean-clone CI run of commit 88d7b64 took 37 minutes and
+       183 CPU-minutes on 8 cores.
    * - M2
      - The channel stopped at a rising clk edge at ss_cold for inputs other
        than the specification's, when one step carried the input buffer of
@@ -360,4 +372,11 @@ and ff_hot. The table lists the eight findings.
      - Now: the ff_hot offset is the strobe's kickback into the xi10
        outputs (failure note "Error decisions against e at ff_hot"), and the
        channel prints the decisions against e read 20 ns and 1 ns ahead of
-       the strobe. Later: the scale and the accuracy run, with the model.
+       the strobe. The model takes the offset as the error comparator's
+       trip point (-0.26 mV at ff_hot) and agrees in 189 of 192 decisions
+       there. Its parameters, taken under a tone with bench phases, give the
+       channel's own dither codes and a scale about 4 % beyond the true
+       delay at 16 kHz, so clock_phases does not set the scale. What
+       separates the tone's scale from that of the steps in dac_scale
+       (0.2 % to 1 %) was not traced. Later: the scale and the accuracy
+       run.

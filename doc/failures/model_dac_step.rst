@@ -18,10 +18,11 @@ Fix
    and -127, and the fit takes a step and a droop per level for each sign
    (dac_step_pos, dac_droop_pos, dac_step_neg, dac_droop_neg). The droop
    reads 1.1e-5 to 1.7e-5 a level at 16 kHz, about 0.2 % at full level.
-   model_xi10 then read 1.22 % at tt. The rest sits in the first clock
-   after each large level change, where the reference still carries the
-   charge of the level before. The model has no memory from clock to
-   clock, so that part stays in the figure.
+   model_xi10 then read 1.22 % at tt. The largest differences left, 2.5 mV
+   to 3.0 mV, fall at full level reached from a level of the other sign.
+   The model holds nothing from one clock to the next, and whether the
+   reference's recovery from the levels before sets them was not
+   separated.
 
 Run
    model_xi10 at tt, both modes, through ``signoff sim``, outside CI: the

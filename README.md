@@ -30,89 +30,68 @@ the design review and a note on every design failure met so far are in
 
 ## Results
 
-The table gives each figure with the bench, corner and netlist that made it.
-"Extracted" means the drawn xi10 core with every other block as its
-schematic, with estimated wire loads on the digital nodes. The figures come
-from one whole sign-off of a clean clone of commit 3fca284 through
-`.ci/run` (17 minutes of wall time and 103 CPU-minutes on 8 cores, SIGNOFF
-PASS on signoff/xi10_stage.toml and SIGNOFF OPEN on signoff/palvane.toml
-with every miss on the pending list), except where a row names another
-run. Rows that are not met or not built stand in `signoff/pending`, which
-sign-off prints with their reasons.
+The table follows section 5 of the datasheet and gives the worst figure of
+each row at each corner (tt / ss_cold / ff_hot), over both modes and every
+mismatch sample. Every figure comes from one whole sign-off of a clean
+clone of commit 88d7b64 through `.ci/run` (SIGNOFF OPEN on
+signoff/palvane.toml with every miss on the pending list, SIGNOFF PASS on
+signoff/xi10_stage.toml). "Extracted" means the drawn xi10 core with every
+other block as its schematic and estimated wire loads on the digital
+nodes, and "model" means the real-number model with parameters from block
+runs at the same corner. Rows that are not met or not built stand in
+`signoff/pending`, which sign-off prints with their reasons.
 
-| Figure | Limit | Result | Bench, corner, netlist |
+| Row | Limit | tt / ss_cold / ff_hot | Netlist, bench |
 |---|---|---|---|
-| ITD error after convergence | at most 0.5 us | 0.007 us (code 104 against 104, dithering 103 to 104) | channel, tt, extracted |
-| ITD error after convergence, slow and fast corners | at most 0.5 us (project row) | 0.007 / 0.005 us (codes 104 / 104) | channel, ss_cold / ff_hot, extracted |
-| Logic slips of the channel | at most 0 (project row) | 0 / 0 / 0 | channel, tt / ss_cold / ff_hot, extracted |
-| Newton iterations a clock of the channel | at most 3000 (project row) | 2841 / 2830 / 2931 | channel, tt / ss_cold / ff_hot, extracted |
-| Channel at six other inputs, 192 clocks | completes (design review M2) | 12 of 12 completed, 2835 to 2991 iterations a clock | channel sweep, ss_cold and ff_hot, extracted (commit 9a60030), outside CI |
-| ITD error with the microphones' DC levels 0.1 mV apart | none (design review R3) | 0.185 us (code 92) | channel, tt, schematic (commit be57133), outside CI |
-| phi2 hold over a comparator's decision time for 10 uV | at least 3 (project row) | 3.90 / 3.26 / 3.79 | clock, tt / ss_cold / ff_hot, extracted |
-| Non-overlap gap of phi1 and phi2 | at least 3 ns (project row) | 4.99 / 6.52 / 4.33 ns | clock, tt / ss_cold / ff_hot, extracted |
-| xi10 input noise, 100 Hz to 1 kHz, 16 kHz (estimate) | at most 100 uVrms | 35.7 / 69.6 / 47.6 uVrms | noise, tt / ss_cold / ff_hot, extracted |
-| Gradient gain error | at most 2 % | 0.50 / 0.51 / 0.64 % worst of both modes | gain, tt / ss_cold / ff_hot, extracted |
-| Gradient gain error of the drawn core alone | at most 2 % | 0.50 / 0.51 / 0.70 % worst of both modes | core_gain, tt / ss_cold / ff_hot, extracted (signoff/xi10_stage.toml, SIGNOFF PASS) |
-| Extracted coupling, summing node to output | at most 1 fF a side (design review DR1) | 0.047 fF (p), 0.014 fF (n) | gain, extracted |
-| Common-mode leakthrough, 10 mismatch samples | at most -40 dB | -76.0 / -73.1 / -73.5 dB worst of both modes | cmleak, tt / ss_cold / ff_hot, extracted |
-| Offset of e, 10 mismatch samples | at most 2 mV (project row) | 1.58 / 1.24 / 1.93 mV worst (2 kHz) | cmleak, tt / ss_cold / ff_hot, extracted |
-| Offset of D, 10 mismatch samples | at most 3.2 mV (stretch row) | 0.99 / 1.06 / 1.45 mV worst (2 kHz) | doffset, tt / ss_cold / ff_hot, extracted |
-| Settling at the strobe, xi10 and derivative | at most 0.1 % | 0.025 % and 0.051 % worst of both modes | settle, ss_cold, extracted |
-| Phase margin, both amplifiers | at least 60 deg | 87.4 deg worst | stability, all corners, both modes, schematic |
-| Open-loop gain over the output swing | at least 72 dB (project row) | 48.1 dB worst (ss_cold, 2 kHz), 62.8 dB at tt, 16 kHz | stability, all corners, schematic; not met |
-| Comparator input offset, 10 mismatch samples | at most 3 mV (project row) | 1.99 / 1.59 / 2.64 mV | comparator, tt / ss_cold / ff_hot, schematic |
-| DAC step against k x 0.2277 us | at most 1 % (project row) | 0.18 / 0.99 / 0.999 % (16 kHz), 0.27 / 0.76 / 1.44 % (2 kHz) | dac_scale, tt / ss_cold / ff_hot, extracted; not met |
-| DAC bit against its share of the full code | at most 0.5 steps (project row) | 0.023 / 0.046 / 0.34 steps worst of both modes | dac_scale, tt / ss_cold / ff_hot, extracted |
-| DAC plates off their node, every bit and both signs | at most 0 (project row) | 0 / 0 / 0 (dout 94 to 100 mV from vref) | dac_map, tt / ss_cold / ff_hot, extracted |
-| Power at 16 kHz | at most 10 uW | 2.03 uW | power, tt, extracted and the flow's logic netlist (commit 5448ca2, `signoff sim signoff/palvane.toml power --corner tt`) |
-| Power at 2 kHz | at most 3 uW | 1.12 uW | power, tt, extracted and the flow's logic netlist (same run) |
-| Routing violations of the logic | at most 0 | 0 | lms_flow, routed lms_update (commit 5448ca2, `make flow`, then `signoff sim signoff/palvane.toml lms_flow --corner tt`) |
-| Worst setup or hold slack of the logic, 5 % derate | at least 0 ns | 0.561 / 0.232 ns | lms_flow, slow / fast Liberty with the flow's SPEF (same run) |
+| channel_itd_tt, channel_itd_corners | at most 0.5 us | 0.007 / 0.007 / 0.005 us (code 104 against 104) | extracted, channel |
+| channel_agree | at least 95 % | 100 / 100 / 98.4 % | model against extracted, channel |
+| channel_code | at most 20 steps | 0 / 0 / 0 | model against extracted, channel |
+| logic_slips (project) | at most 0 | 0 / 0 / 0 | extracted, channel |
+| channel_iterations (project) | at most 3000 | 2841 / 2830 / 2931 | extracted, channel |
+| model_xi10 | at most 2 % of full scale | 1.22 / 1.20 / 1.32 % | model against extracted, model_xi10 |
+| model_itd (stretch) | at most 1 us rms | 0.42 us at tt | model, model_itd |
+| noise_xi10 (estimate) | at most 100 uVrms | 35.7 / 69.6 / 47.6 uVrms | extracted, noise |
+| gain_xi10 | at most 2 % | 0.50 / 0.51 / 0.64 % | extracted, gain |
+| core_gain | at most 2 % | 0.50 / 0.51 / 0.70 % | extracted core alone, core_gain |
+| cm_leak | at most -40 dB | -76.0 / -73.1 / -73.5 dB | extracted, cmleak |
+| e_offset (project) | at most 2 mV | 1.58 / 1.24 / 1.93 mV | extracted, cmleak |
+| settle_xi10, settle_ddt | at most 0.1 % | 0.025 % and 0.051 % at ss_cold | extracted, settle |
+| pm_xi10, pm_ddt | at least 60 deg | 87.4 deg worst | schematic, stability |
+| a0_amp (project) | at least 72 dB | 61.3 / 48.1 / 62.5 dB, not met | schematic, stability |
+| clock_hold (project) | at least 3 | 3.90 / 3.26 / 3.79 | extracted, clock |
+| clock_gap (project) | at least 3 ns | 4.99 / 6.52 / 4.33 ns | extracted, clock |
+| comparator_offset (project) | at most 3 mV | 1.99 / 1.59 / 2.64 mV | schematic, comparator |
+| dac_scale (project) | at most 1 % | 0.27 / 0.99 / 1.44 %, not met | extracted, dac_scale |
+| dac_linearity (project) | at most 0.5 steps | 0.023 / 0.046 / 0.34 steps | extracted, dac_scale |
+| dac_map (project) | at most 0 plates | 0 / 0 / 0 | extracted, dac_map |
+| d_offset (stretch) | at most 3.2 mV | 0.99 / 1.06 / 1.45 mV | extracted, doffset |
+| power_16k, power_2k | at most 10 uW, 3 uW | 2.03 uW, 1.12 uW at tt | extracted with the flow's logic netlist, power |
+| lms_bench, lms_reset | at most 0 | 0 failures, 0 unknown outputs | RTL in Icarus |
+| lms_route, lms_slack_slow, lms_slack_fast | 0 violations, slack at least 0 | 0, 0.561 ns, 0.232 ns | routed logic, lms_flow |
 
-The power divides as the table shows (power, tt, extracted, the run of
-commit 5448ca2 above).
-
-| Part | 16 kHz | 2 kHz |
-|---|---|---|
-| Signal path, bias, reference and DAC | 1.889 uW | 1.073 uW |
-| Comparators | 0.022 uW | 0.004 uW |
-| clock_phases | 0.049 uW | 0.010 uW |
-| Logic, the flow's netlist | 0.068 uW | 0.033 uW |
-
-The DAC scale misses its row at ff_hot in 2 kHz mode (1.44 %) and sits at
-0.99 % and 0.999 % at ss_cold and ff_hot in 16 kHz mode. The kit's capacitor
-corners scale the cparasitic that stands for C2d's wiring share, while the
-extracted wiring of the DAC units stays fixed, which moves the scale by
-about 0.8 % at ss_cold and ff_hot. In 2 kHz mode the figures were 1.38 /
-1.66 / 2.80 % in the run before the wire loads went onto the DAC switches
-and comparators and the bench phases' lead corners were merged; which of
-the two moved them was not separated. The bits agree with their binary
-shares of the full code (DAC bit row above).
-
-The channel's error decisions at ff_hot go against e for e down to
--0.34 mV. That offset is the strobe's kickback into the xi10 outputs, not
-the comparator's own offset or the instant at which e is read (failure note
-"Error decisions against e at ff_hot").
+The datasheet gives the power by part, the model's parameters at each
+corner, its delay sweeps and the plots.
 
 ## Tools
 
 The project needs `signoff`, the sign-off command installed on this machine,
 with ngspice 45, Icarus Verilog 13, Yosys with read_slang, OpenROAD,
 OpenROAD-flow-scripts under `$FLOW_HOME`, tclsh 8.6 with tcllib, KLayout
-with its Python module in `$PYTHON_EXE` and the IHP SG13G2 kit under
-`$PDK_ROOT`. Only a last line of
+with its Python module in `$PYTHON_EXE`, gnuplot (for the plots and their
+tests) and the IHP SG13G2 kit under `$PDK_ROOT`. Only a last line of
 `SIGNOFF PASS` from `signoff run` is signed off; `SIGNOFF OPEN` means that
 everything that failed is on the pending list.
 
 ## Commands
 
-All three work on a fresh machine with nothing built before.
+The first three work on a fresh machine with nothing built before.
 
 ```
 make flow            # the stock OpenROAD flow on lms_update into build/flow (about a minute)
-make channel         # the whole channel at tt on transistors: code trace and figures (about 15 minutes)
+make channel         # the whole channel at tt on transistors and the model: code trace and figures (about 17 minutes)
 make channel-sweep   # the channel at ss_cold and ff_hot for the inputs of tests/cases/channel_sweep.txt
 make check           # build, Tcl tests, the layout, then signoff run on both configurations
+make plots           # the datasheet's plots from the logs of a finished signoff run (PLOT_RUN)
 ```
 
 `make channel-sweep` runs each case with its own signoff output folder under
