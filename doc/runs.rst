@@ -196,3 +196,24 @@ thresholds of +0.0125 mV and -0.0125 mV after a low and a high decision,
 its search resolution. The offset therefore lies in the strobe's kickback
 into the xi10 outputs, which the failure note "Error decisions against e at
 ff_hot" traces.
+
+7. Model comparison without the 2 kHz chgtol
+--------------------------------------------
+
+The model's block runs set chgtol to 1e-17 in 2 kHz mode, as the DAC bench
+does. model_xi10 was run once at tt with ``signoff sim`` and that option
+removed, in a copy of the tree of commit 88d7b64, to see what it costs.
+The table gives both runs.
+
+=====================  ===============  ===============
+Figure                 chgtol 1e-17     default chgtol
+=====================  ===============  ===============
+err_pct_fs, 16 kHz     1.2153 %         1.2153 %
+err_pct_fs, 2 kHz      0.1480 %         0.1485 %
+Wall time, both modes  4 min 12 s       3 min 4 s
+=====================  ===============  ===============
+
+The 2 kHz figure moves by 0.0005 % of full scale, and the run is about a
+minute shorter. The option stays, because the DAC bench found that the
+default moved the e of single bits by up to 2 % in 2 kHz mode, and the
+model's steps are fitted from the same kind of run.
