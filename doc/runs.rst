@@ -201,9 +201,10 @@ ff_hot" traces.
 --------------------------------------------
 
 The model's block runs set chgtol to 1e-17 in 2 kHz mode, as the DAC bench
-does. model_xi10 was run once at tt with ``signoff sim`` and that option
-removed, in a copy of the tree of commit 88d7b64, to see what it costs.
-The table gives both runs.
+does. model_xi10 was run at tt with ``signoff sim`` once with the option, at
+commit 82378e6, and once with it removed, in a copy of the tree of commit
+88d7b64, whose model_xi10 bench and block runs are those of 82378e6. The
+table gives both runs, each with the machine's other cores busy.
 
 =====================  ===============  ===============
 Figure                 chgtol 1e-17     default chgtol
