@@ -11,8 +11,9 @@ namespace eval model {
     variable full_scale 0.25
 
     # Parameter run: a tone period at code zero, half a period at each sign
-    # of a small and of the full level, then the comparator staircase. Tone at fs/16 in 16 kHz mode and fs/8 in 2 kHz mode, the
-    # inputs that the architecture's signal budget gives for each mode.
+    # of a small and of the full level, then the comparator staircase. The
+    # tone is at fs/16 in 16 kHz mode and fs/8 in 2 kHz mode, the inputs of
+    # the architecture's signal budget.
     variable tone_amp    0.1
     variable tone_tau    2.0e-6
     variable tone_phase  16.875
