@@ -70,7 +70,9 @@ runs at the same corner. Rows that are not met or not built stand in
 | lms_route, lms_slack_slow, lms_slack_fast | 0 violations, slack at least 0 | 0, 0.561 ns, 0.232 ns | routed logic, lms_flow |
 
 The datasheet gives the power by part, the model's parameters at each
-corner, its delay sweeps and the plots.
+corner, its delay sweeps and the plots. The plots in `doc/` were drawn by
+`make plots` with PLOT_RUN set to the signoff folder of that CI run, and the
+layout picture by `make layout-plot`.
 
 ## Tools
 
