@@ -24,10 +24,11 @@ model::write_parameters $parameter_path $parameters
 # Comparison run
 # ------------------------------------------------------------------------------
 
-# Both polarities up to full code, two clocks a level
-set pattern {0 2 -31 2 127 2 -127 2 64 2 -64 2 15 2 -100 2}
+# Both polarities up to full code, two clocks a level. A 2 kHz clock costs
+# about three times a 16 kHz one, so that mode takes six levels.
+set pattern {0 2 -31 2 127 2 -127 2 64 2 -100 2}
 if {$fs_khz > 8} {
-    lappend pattern 45 2 -7 2 100 2 -20 2
+    lappend pattern -64 2 15 2 45 2 -7 2 100 2 -20 2
 }
 set levels [model::expand $pattern]
 set count [llength $levels]

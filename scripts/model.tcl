@@ -10,10 +10,10 @@ namespace eval model {
     # Full scale of the xi10 output, differential
     variable full_scale 0.25
 
-    # Parameter run: a tone period at code zero, half a period at each sign
-    # of a small and of the full level, then the comparator staircase. The
-    # tone is at fs/16 in 16 kHz mode and fs/8 in 2 kHz mode, the inputs of
-    # the architecture's signal budget.
+    # Parameter run: clocks at code zero, then at each sign of a small and
+    # of the full level, then the comparator staircase. The tone is at fs/16
+    # in 16 kHz mode and fs/8 in 2 kHz mode, the inputs of the architecture's
+    # signal budget.
     variable tone_amp    0.1
     variable tone_tau    2.0e-6
     variable tone_phase  16.875
@@ -32,10 +32,6 @@ proc model::clock_period {fs_khz} {
 
 proc model::tone_hz {fs_khz} {
     expr {$fs_khz > 8 ? 1000.0 : 250.0}
-}
-
-proc model::period_clocks {fs_khz} {
-    expr {$fs_khz > 8 ? 16 : 8}
 }
 
 # Level of every clock of a pattern: pairs of level and clock count
@@ -324,9 +320,10 @@ proc model::parameter_stimulus {fs_khz with_staircase} {
     variable level
     variable large
     variable stair_count
-    set half [expr {[period_clocks $fs_khz] / 2}]
-    set levels [expand [list 0 [expr {2 * $half}] $level $half [expr {-$level}] $half \
-        $large $half [expr {-$large}] $half]]
+    set zero [expr {$fs_khz > 8 ? 10 : 6}]
+    set segment [expr {$fs_khz > 8 ? 6 : 3}]
+    set levels [expand [list 0 $zero $level $segment [expr {-$level}] $segment \
+        $large $segment [expr {-$large}] $segment]]
     set tone_on [lrepeat [llength $levels] 1]
     set diff [lrepeat [llength $levels] 0]
     set step [lrepeat [llength $levels] 0]
@@ -360,7 +357,7 @@ proc model::measure {dir vdd fs_khz vvp with_staircase} {
     set unit_path [file join $dir unit_parameters.txt]
     write_parameters $unit_path {xi10_gain 1 xi10_offset 0 ddt_gain 1 ddt_offset 0
         dac_step_pos 0 dac_droop_pos 0 dac_step_neg 0 dac_droop_neg 0 error_trip 0 ddt_trip 0}
-    set tone_count [expr {3 * [period_clocks $fs_khz]}]
+    set tone_count [llength [lsearch -all [dict get $stimulus tone_on] 1]]
     set unit [run $vvp [file join $dir unit_$fs_khz.log] $tone_count \
         [list +parameters=$unit_path {*}[tone_arguments $fs_khz $stimulus]]]
 
