@@ -251,9 +251,9 @@ Each block is a module that follows its equation at the phase edges:
 The parameters come from a block run of the DAC path (both stages, the DAC
 switches, both comparators, bias and reference, with bench phases) at the
 same corner and mode, which every model bench makes for itself. The run
-holds ten clocks at code zero and six at each of +7, -7, +127 and -127
-(six and three in 2 kHz mode) under a tone at fs/16 (fs/8 in 2 kHz mode)
-at 2 us. A line fit against the model with unit gains gives Gx, e0, Gd and
+holds a tone period at code zero and half a period at each of +7, -7,
++127 and -127 under a tone at fs/16 at 2 us in 16 kHz mode, and six
+clocks at zero and three a level under a tone at fs/8 in 2 kHz mode. A line fit against the model with unit gains gives Gx, e0, Gd and
 D0, and a fit on the remainder gives s and d for each sign. In 16 kHz mode a staircase at
 code zero follows, with e in 0.04 mV steps and D in 0.8 mV steps, and the
 comparators' trip points t are read there against e and D 20 ns ahead of

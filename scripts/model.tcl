@@ -13,7 +13,10 @@ namespace eval model {
     # Parameter run: clocks at code zero, then at each sign of a small and
     # of the full level, then the comparator staircase. The tone is at fs/16
     # in 16 kHz mode and fs/8 in 2 kHz mode, the inputs of the architecture's
-    # signal budget.
+    # signal budget. In 16 kHz mode ten clocks at zero and six a level moved
+    # Gx by 0.5 % and D0 by 0.4 mV against a whole tone period at zero and
+    # half a period a level, and the channel's agreement fell from 100 % to
+    # 97.4 % at tt, so that mode keeps the longer run.
     variable tone_amp    0.1
     variable tone_tau    2.0e-6
     variable tone_phase  16.875
@@ -320,8 +323,8 @@ proc model::parameter_stimulus {fs_khz with_staircase} {
     variable level
     variable large
     variable stair_count
-    set zero [expr {$fs_khz > 8 ? 10 : 6}]
-    set segment [expr {$fs_khz > 8 ? 6 : 3}]
+    set zero [expr {$fs_khz > 8 ? 16 : 6}]
+    set segment [expr {$fs_khz > 8 ? 8 : 3}]
     set levels [expand [list 0 $zero $level $segment [expr {-$level}] $segment \
         $large $segment [expr {-$large}] $segment]]
     set tone_on [lrepeat [llength $levels] 1]

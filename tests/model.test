@@ -34,13 +34,13 @@ test code-sources-1 {negative level sets the sign and the magnitude's bits} {
         [regexp {vm2    m2s   0 pwl\(0 0.0 0.00125 0.0 0.00125001 1.2\)} $text]
 } {1 1 1 1}
 
-test parameter-stimulus-1 {16 kHz run: ten clocks at zero, six at each of +-7 and +-127, then the staircase} {
+test parameter-stimulus-1 {16 kHz run: a tone period at zero, half periods at +-7 and +-127, then the staircase} {
     set stimulus [model::parameter_stimulus 16 1]
     set levels [dict get $stimulus levels]
-    list [llength $levels] [lrange $levels 8 11] [lrange $levels 14 17] [lrange $levels 26 29] \
-        [lsort -unique [lrange [dict get $stimulus tone_on] 0 33]] \
-        [lsort -unique [lrange [dict get $stimulus tone_on] 34 end]] [dict get $stimulus freq]
-} {65 {0 0 7 7} {7 7 -7 -7} {127 127 -127 -127} 1 0 1000.0}
+    list [llength $levels] [lrange $levels 14 17] [lrange $levels 22 25] [lrange $levels 38 41] \
+        [lsort -unique [lrange [dict get $stimulus tone_on] 0 47]] \
+        [lsort -unique [lrange [dict get $stimulus tone_on] 48 end]] [dict get $stimulus freq]
+} {79 {0 0 7 7} {7 7 -7 -7} {127 127 -127 -127} 1 0 1000.0}
 
 test parameter-stimulus-2 {2 kHz run without the staircase} {
     set stimulus [model::parameter_stimulus 2 0]

@@ -14,9 +14,9 @@ Cause
    the level by up to 254 every two clocks.
 
 Fix
-   The parameter run now holds clocks at each of +7, -7, +127 and -127
-   (half a tone period each at first, six clocks each since commit
-   a52706b), and the fit takes a step and a droop per level for each sign
+   The parameter run now holds half a tone period at each of +7, -7, +127
+   and -127 (three clocks each in 2 kHz mode), and the fit takes a step
+   and a droop per level for each sign
    (dac_step_pos, dac_droop_pos, dac_step_neg, dac_droop_neg). The droop
    reads 1.1e-5 to 1.7e-5 a level at 16 kHz, about 0.2 % at full level.
    model_xi10 then read 1.22 % at tt. The largest differences left, 2.5 mV
