@@ -132,7 +132,7 @@ from and is overwritten by the first strobe.
 ----------
 
 Every figure in this section comes from one whole sign-off of a clean clone
-of commit 88d7b64 through ``.ci/run`` (the CI run below), unless a line
+of commit e5e12d3 through ``.ci/run`` (the CI run below), unless a line
 names another run. The transistor figures simulate the drawn xi10 core as
 extracted (capacitance only) with every other block as its schematic and
 estimated wire loads. Model figures use the real-number model with
@@ -192,10 +192,10 @@ gate nothing. The sign-off of palvane.toml ended SIGNOFF OPEN, with 27 of
 29 spec items passed and a0_amp and dac_scale on the pending list
 (section 10), and its three planted faults caught: DAC bits 2 and 3
 swapped (dac_map), the select of DAC bit 5 taken from bit 4 (model_xi10,
-9.7 % to 9.9 % of full scale in 16 kHz mode and 2.3 % to 2.5 % in 2 kHz
+9.7 % to 9.9 % of full scale in 16 kHz mode and 2.4 % to 2.5 % in 2 kHz
 mode, at every corner) and a counter that wraps at the top (lms_bench). The sign-off of xi10_stage.toml ended SIGNOFF PASS, with
-its layout fault caught. The whole CI run took 37 minutes of wall time and
-183 CPU-minutes on 8 cores.
+its layout fault caught. The whole CI run took 36 minutes of wall time and
+169 CPU-minutes on six cores of the machine.
 
 The channel runs 192 clocks of the specification's case, a 1 kHz, 100 mV
 tone at 1.480 us (code 104), in 16 kHz mode from reset, with the logic
@@ -281,7 +281,7 @@ model_xi10 compares the model with the transistors on the xi10 output in a
 second run of the same path with a tone at 0.7 of the first, 80 mV, at
 -7 us, and a level that changes every two clocks through both polarities
 up to full code. The worst difference is 1.22 %, 1.20 % and 1.32 % of the
-250 mV full scale in 16 kHz mode and 0.15 %, 0.10 % and 0.24 % in 2 kHz
+250 mV full scale in 16 kHz mode and 0.20 %, 0.14 % and 0.33 % in 2 kHz
 mode. The largest differences in 16 kHz mode, 2.5 mV to 3.0 mV at tt,
 fall at full level reached from a level of the other sign. The model holds
 nothing from one clock to the next, and whether the reference's recovery
@@ -299,7 +299,7 @@ settled code less the true delay (model_itd, tt, the CI run).
 
 In 16 kHz mode the model's scale lies about 4 % beyond the true delay, so
 the error grows to about 1.2 us at the ends of the range. In 2 kHz mode it
-stays within 0.4 us. The sweep across level 6 reads within half a step at seven of the
+stays within 0.27 us. The sweep across level 6 reads within half a step at seven of the
 nine points and 0.71 and 0.59 steps off at 6 6/8 and 6 7/8 (section 10).
 
 7. Logic

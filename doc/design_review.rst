@@ -57,7 +57,7 @@ The table lists each finding with its failing case, severity and fix.
        channel_code (0 / 0 / 0 steps), with the model's parameters from a
        block run at the same corner, and the recorded case of 0.1 mV more
        in the model's e (97.4 / 97.4 / 95.8 %), in the clean-clone CI run
-       of commit 88d7b64.
+       of commit e5e12d3.
    * - DR4
      - The common-mode bench would judge 2 kHz mode at its Nyquist frequency,
        with a reading set by the tone's start phase.
@@ -315,7 +315,9 @@ and ff_hot. The table lists the eight findings.
        short routing bench dac_map, and the wall and CPU time that .ci/run
        prints at its end. With the model's benches, the flow and two more
        faults, the clean-clone CI run of commit 88d7b64 took 37 minutes and
-       183 CPU-minutes on 8 cores.
+       183 CPU-minutes on 8 cores. A shorter 2 kHz parameter run and
+       comparison brought the run of commit e5e12d3 to 36 minutes and
+       169 CPU-minutes on six cores.
    * - M2
      - The channel stopped at a rising clk edge at ss_cold for inputs other
        than the specification's, when one step carried the input buffer of

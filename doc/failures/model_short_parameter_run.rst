@@ -18,8 +18,10 @@ Fix
    level. Only 2 kHz mode, where a clock costs about three times as much,
    runs six clocks at zero and three a level, which moved model_xi10 at
    2 kHz from 0.15 % to 0.20 % of full scale at tt and from 0.24 % to 0.33 %
-   at ff_hot.
+   at ff_hot, against the 2 % limit.
 
 Run
-   The clean-clone CI run of commit a52706b against that of commit
-   88d7b64, channel and model_xi10 at every corner.
+   The clean-clone CI run of commit a52706b, stopped by hand after its
+   spec stage, against that of commit 88d7b64, channel and model_xi10 at
+   every corner. The 2 kHz figures after the fix are from the CI run of
+   commit e5e12d3.

@@ -33,7 +33,7 @@ the design review and a note on every design failure met so far are in
 The table follows section 5 of the datasheet and gives the worst figure of
 each row at each corner (tt / ss_cold / ff_hot), over both modes and every
 mismatch sample. Every figure comes from one whole sign-off of a clean
-clone of commit 88d7b64 through `.ci/run` (SIGNOFF OPEN on
+clone of commit e5e12d3 through `.ci/run` (SIGNOFF OPEN on
 signoff/palvane.toml with every miss on the pending list, SIGNOFF PASS on
 signoff/xi10_stage.toml). "Extracted" means the drawn xi10 core with every
 other block as its schematic and estimated wire loads on the digital
