@@ -124,7 +124,7 @@ UPPER_Y = {net: 13.0 + TRACK_PITCH * index for index, net in enumerate(UPPER)}
 LOWER_Y = {net: 7.2 - TRACK_PITCH * index for index, net in enumerate(LOWER)}
 BAND_TOP = max(UPPER_Y.values()) + 1.0
 GLOBAL_END = 74.0
-RISER_X = 91.0
+RISER_X = 103.0          # clear of the C row's end dummies
 VERTICAL_X = {"bot": 86.0, "fb": 85.0, HOLD_NET: 84.0}
 
 # name, PCell, w, l, drain, gate, source; mic1 is the input sampled in phi1
@@ -432,6 +432,25 @@ for index, unit in enumerate(ORDER):
         rect(METAL[6], cx - 1.5, row_sump_bus[0], cx + 1.5, cy)
     else:
         rect(METAL[6], cx - 1.5, cy, cx + 1.5, row_sumn_bus[1])
+
+# A dummy at each end gives units 0 and 11 a neighbour on their outer edge,
+# so that they etch as the inner units do. Both plates are on vss and LVS
+# drops them.
+for sign in (-1, 1):
+    cx = sign * (len(ORDER) + 1) / 2 * C_PITCH
+    cy = row_y + C_PLATE
+    top.insert(db.DCellInstArray(c_cell.cell_index(), db.DTrans(db.DVector(cx - C_UNIT / 2, cy - C_UNIT / 2))))
+    rect(METAL[5], cx - C_PLATE, row_y, cx + C_PLATE, row_y + 2 * C_PLATE)
+
+    # top plate onto the bottom plate, bus side
+    via(5, cx, row_y + 0.31 if sign < 0 else row_y + 2 * C_PLATE - 0.31)
+
+    # bottom plate down to the band's vss track
+    stack(cx, cy, 3, 5)
+    wire(3, cx, UPPER_Y["vss"], cx, cy, 0.3)
+    via(2, cx, UPPER_Y["vss"])
+    wire(2, sign * GLOBAL_END, UPPER_Y["vss"], cx, UPPER_Y["vss"], TRACK_WIDTH)
+
 p_units = [(index - (len(ORDER) - 1) / 2) * C_PITCH for index, unit in enumerate(ORDER) if unit.endswith("p")]
 n_units = [(index - (len(ORDER) - 1) / 2) * C_PITCH for index, unit in enumerate(ORDER) if unit.endswith("n")]
 rect(METAL[6], -RISER_X - 1.0, row_sump_bus[0], max(p_units) + 1.5, row_sump_bus[1])
