@@ -363,17 +363,21 @@ The project holds the hold at three decision times or more and both gaps at
 ---------
 
 The xi10 core is drawn by a KLayout script from the kit's PCells and is
-184.0 um by 115.1 um. C1 and C2 of both sides form one row of twelve units
-with common centroids, the two DAC arrays are interleaved column by column
-inside a ring of dummy units, and the amplifiers, switches and T-switches
-lie in one row below. Each dummy under a live column has its bottom plate
-on vss, so that no unit sits beside a plate on its own summing node, and
+208.0 um by 115.1 um. C1 and C2 of both sides form one row of twelve units
+with common centroids and a dummy unit at each end, the two DAC arrays are
+interleaved column by column inside a ring of dummy units, and the
+amplifiers, switches and T-switches lie in one row below. The end dummies
+give the outer units of the row a neighbour on both sides, so that they
+etch as the inner units do. Both of their plates are on vss, and LVS drops
+them. Each dummy under a live column of the DAC has its bottom plate on
+vss, so that no unit sits beside a plate on its own summing node, and
 every unit carries the same 0.22 fF of its column's TopMetal1 strip. C2d
 carries that share as well, which keeps the DAC step. Each summing node
 runs on TopMetal1 away from its output, with grounded Metal4 and vss
-tracks where they meet. The table gives the extracted coupling (signoff
-extract, capacitance only, gain bench in the CI run, and the clean-clone
-CI run of commit 3fca284 for the two summing nodes).
+tracks where they meet, and rises at the block's edge outside the end
+dummies. The table gives the extracted coupling (capacitance only,
+core_gain and the extracted netlist of the sign-off of xi10_stage.toml at
+commit 24e82bd).
 
 =================  =========
 Net pair           Coupling
@@ -385,8 +389,27 @@ sump to sumn       83.6 fF
 
 The 84 fF between the two summing nodes comes from the adjacent DAC columns.
 Both nodes are held at their trip points in phi2, so it loads each side's
-feedback factor by a few percent and leaves the gain within 0.70 %
+feedback factor by a few percent and leaves the gain within 0.69 %
 (core_gain, every corner, extracted).
+
+The end dummies, with the risers moved out past them, lower core_gain by
+about 0.005 % at every corner and in both modes, and add 3.3 fF and
+4.3 fF of extracted wiring to sump and sumn. The coupling figures above
+did not change. The table gives core_gain from
+``signoff run signoff/xi10_stage.toml`` at commit 122dce1, before the
+dummies, and at commit 24e82bd, with them. Both runs ended SIGNOFF PASS,
+with no DRC violation, LVS matched and the layout fault caught.
+
+=========  ======  ==========  ================
+Corner     Mode    Before (%)  With dummies (%)
+=========  ======  ==========  ================
+tt         16 kHz  0.499       0.494
+tt         2 kHz   0.475       0.470
+ss_cold    16 kHz  0.506       0.501
+ss_cold    2 kHz   0.460       0.456
+ff_hot     16 kHz  0.565       0.561
+ff_hot     2 kHz   0.698       0.693
+=========  ======  ==========  ================
 
 .. image:: layout_xi10_stage.png
 

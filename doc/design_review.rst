@@ -356,8 +356,13 @@ and ff_hot. The table lists the eight findings.
      - The C1 and C2 row of the drawn core has no end dummies.
      - minor
      - A dummy unit at each end of the row.
-     - Later: the work on the ITD's accuracy, with core_gain and the layout
-       picture.
+     - Now: a dummy unit at each end of the row with both plates on vss,
+       which LVS drops, and the summing risers moved out past them (layout
+       picture). core_gain from ``signoff run signoff/xi10_stage.toml``
+       reads 0.499 / 0.475 % at tt, 0.506 / 0.460 % at ss_cold and
+       0.565 / 0.698 % at ff_hot (16 / 2 kHz) at commit 122dce1 without the
+       dummies, and 0.494 / 0.470 %, 0.501 / 0.456 % and 0.561 / 0.693 %
+       at commit 24e82bd with them. Both runs ended SIGNOFF PASS.
    * - M7
      - A helper's brief went out without the style paragraph and the
        language rules.
