@@ -20,7 +20,8 @@ SIM_DIR     ?= /tmp/palvane-logic
 
 LOGIC_BUILD := build/logic
 
-.PHONY: all test check tcl-test flow gates-test cosim channel channel-sweep signoff layout layout-plot plots
+.PHONY: all test check tcl-test flow gates-test cosim channel channel-sweep signoff layout layout-plot plots \
+        itd-amplitude
 
 all: flow cosim $(LOGIC_BUILD)/stdcells.spice
 
@@ -140,3 +141,17 @@ plots:
 	$(TCLSH) scripts/plot_channel.tcl $(CHANNEL_RUNS)
 	$(TCLSH) scripts/plot_noise.tcl $(NOISE_RUN)
 	$(TCLSH) scripts/plot_itd.tcl $(MODEL_RUN)
+
+# ----------------------------------------------------------------------------
+# Model ITD error against input amplitude
+# ----------------------------------------------------------------------------
+
+# The closed-loop model on the parameters of every corner of a finished
+# sign-off run, 432 runs of 4096 clocks on one core. The table goes to
+# AMPLITUDE_OUT and the plot to doc/itd_amplitude.png. Needs gnuplot, so
+# outside CI.
+RUN           ?= build/signoff/palvane
+AMPLITUDE_OUT ?= $(RUN)/itd_amplitude
+
+itd-amplitude:
+	$(TCLSH) scripts/itd_amplitude.tcl -out $(AMPLITUDE_OUT) $(RUN)
