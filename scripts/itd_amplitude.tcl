@@ -102,8 +102,8 @@ foreach corner $corners {
         set parameters [amplitude::read_parameters $path]
         set e_mv [amplitude::sample_value $e_worst e_offset "$corner fs_khz=$fs_khz"]
         set random_mv [expr {hypot($e_mv, $comparator_mv)}]
-        lappend lines [format "# %s %s kHz, %s: e_offset %.3f mV, comparator_offset %.3f mV, random %.3f mV" \
-            $corner $fs_khz $path $e_mv $comparator_mv $random_mv]
+        lappend lines [format "# %s, %s Hz, %s kHz mode, %s: e_offset %.3f mV, comparator_offset %.3f mV, random %.3f mV" \
+            $corner $tone_hz $fs_khz $path $e_mv $comparator_mv $random_mv]
 
         foreach case {measured plus minus} shift [list 0 $random_mv -$random_mv] {
             set shifted [dict replace $parameters xi10_offset \
