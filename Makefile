@@ -20,7 +20,7 @@ SIM_DIR     ?= /tmp/palvane-logic
 
 LOGIC_BUILD := build/logic
 
-.PHONY: all test check tcl-test flow gates-test cosim channel channel-sweep signoff layout layout-plot plots \
+.PHONY: all test check tcl-test flow gates-test cosim channel channel-sweep accuracy signoff layout layout-plot plots \
         itd-amplitude
 
 all: flow cosim $(LOGIC_BUILD)/stdcells.spice
@@ -124,6 +124,11 @@ SWEEP_JOBS ?= 4
 
 channel-sweep: all layout
 	$(TCLSH) scripts/channel_sweep.tcl -jobs $(SWEEP_JOBS)
+
+# The channel at ss_cold and ff_hot for the inputs of tests/cases/accuracy.txt,
+# judged against the model's closed loop at the same corner. Outside CI.
+accuracy: all layout
+	$(TCLSH) scripts/channel_sweep.tcl -jobs $(SWEEP_JOBS) -cases tests/cases/accuracy.txt -out build/accuracy
 
 # ----------------------------------------------------------------------------
 # Datasheet plots

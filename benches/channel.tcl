@@ -246,5 +246,6 @@ meas::figure code_steps $code_steps
 meas::figure agree_shifted_pct $shifted_pct
 meas::figure model_code [dict get [lindex $closed end] code]
 meas::figure model_itd_err_us [expr {abs($model_error_us)}]
+meas::figure model_itd_bias_us $model_error_us
 meas::figure run_s $seconds
 meas::figure iterations_per_clock [expr {[bench::iterations $log] / double($nclk)}]

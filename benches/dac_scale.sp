@@ -1,13 +1,13 @@
 Palvane dac_scale: delay per DAC code against one step of 0.2277 us
 * ------------------------------------------------------------------------------
 * dac_scale.sp
-* Each DAC bit and full code under common-mode steps
+* Each DAC bit and full code under common-mode ramps
 * ------------------------------------------------------------------------------
 * Both stages, the DAC switches, bias, reference and both comparators run
-* with bench phases. The common mode of the microphones steps by acm early
-* in phi2 and returns in the next phi1, up in every clock of the first pass
-* and down in the second, so that each clock follows one of the same sign,
-* as in a slow tone. A square wave would reverse, from clock to clock, the
+* with bench phases. The common mode of the microphones ramps up by acm from
+* the middle of phi1 to just past the strobe and falls back in the next
+* phi1, up in every clock of the first pass and down in the second, so that
+* each clock follows one of the same sign, as in a slow tone. A square wave would reverse, from clock to clock, the
 * charge that each phase leaves on vref, which a slow tone never does. The
 * code changes in the middle of phi1. At 16 kHz that charge still moves the
 * next clock, since vref recovers in about 25 us, so a group has two clocks
@@ -45,8 +45,12 @@ Palvane dac_scale: delay per DAC code against one step of 0.2277 us
 * Microphones
 * ------------------------------------------------------------------------------
 
-* step 1 us into phi2, back 1 us into the next phi1
-vstep  stp   0 pulse(0 1 {half+1u} 10n 10n {half-10n} {tclk})
+* The amplifiers lag a moving input, and a step that settles before the
+* strobe hides that lag. With steps the scale read within 0.2 % at tt while
+* the channel, under a tone, balanced 3.4 % beyond the true delay. The ramp
+* starts a quarter clock ahead of phi1e, so the reset switches carry a
+* steady current when it opens.
+vstep  stp   0 pulse(0 1 {tclk/4} {3*tclk/4+1u} {tclk/4-1u} 0 {tclk})
 vacm   am    0 pwl(0 {acm} {edge(19)} {acm} {edge(19)+10n} {acmseg} {edge(20)} {acmseg}
 +                  {edge(20)+10n} {-acm} {edge(39)} {-acm} {edge(39)+10n} {-acmseg}) td={shift}
 vdf    df    0 pwl(0 0 {edge(1)} 0 {edge(1)+10n} {adiff} {edge(2)} {adiff}

@@ -64,7 +64,7 @@ xrsd2  midd  0     sumd  0   sg13_lv_nmos w=0.15u l=0.13u
 xchd   midd  0     cap_cmim w=25.7u l=25.7u
 xdacd  outd  sumg2 cap_cmim w=1.15u l=1.15u m=127
 vsum2  sumg2 vref  0
-xampd  gd    outd  vbp vcp vcn vdd 0 cascode_inverter
+xampd  gd    outd  vbp vcp vcn vdd 0 derivative_amplifier
 xcmpd  outd  vref  strobe qd vdd 0 comparator
 xwsd   sumd  0 cparasitic c=4f
 xwod   outd  0 cparasitic c=30f

@@ -243,7 +243,7 @@ Each block is a module that follows its equation at the phase edges:
   e = (Gx/2) ((x+[n-1/2] - x-[n]) - (x-[n-1/2] - x+[n])) + e0 - q at the
   strobe, one term for each side's C1.
 - xi00_derivative gives D = Gd (xcm[n] - xcm[n-1/2]) + D0.
-- dac gives the charge q = k s (1 - d |k|) D for level k, with the step s
+- dac gives the charge q = k s (1 - d \|k\|) D for level k, with the step s
   and droop d of the polarity in use.
 - comparator decides e > t (and D > t) 5 ns after the strobe.
 - lms_update is the RTL itself.

@@ -387,3 +387,71 @@ and ff_hot. The table lists the eight findings.
        separates the tone's scale from that of the steps in dac_scale
        (0.2 % to 1 %) was not traced. Later: the scale and the accuracy
        run.
+
+6. Review of a preamplifier ahead of the comparators
+-----------------------------------------------------
+
+The comparators' own offsets set most of the loop's dead band under
+mismatch: the error comparator reads up to 2.64 mV at ff_hot, where the
+xi10 stage's own offset of e reads 0.95 mV at 16 kHz, and the derivative
+comparator trips at -3.0 mV to -4.5 mV of D in the loaded path. An
+auto-zeroed preamplifier was proposed ahead of each latch: input switches
+to vref in phi1 and to the stage outputs in phi2, an nMOS pair of gain 8
+to 10 in weak inversion, and series capacitors from its outputs to the
+latch inputs that store its offset while the latch inputs are held in
+phi1. It was read before any design work by a reviewer with no part in
+it, who worked the cases below with operating points, AC runs and short
+transients at the worst corners. The proposal was not built, and the
+offset removal stands in the pending list.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - P1
+     - The latch's input pair has 65 fF of gate capacitance with the
+       strobe low and 435 fF to 487 fF while it decides (ss_cold, ff_hot).
+       Through a 100 fF series capacitor the latch gets 0.35 to 0.42 of
+       the preamplifier's swing while it regenerates (0.24 to 0.30 with
+       50 fF), so a gain of 10 acts as 2.4 to 4.2.
+     - serious
+     - A storage capacitor four to five times the pair's deciding gate
+       capacitance, or the offset stored at the preamplifier's input so
+       that it drives the latch directly, with the gain to the latch shown
+       at every corner in the comparator bench.
+     - Not built.
+   * - P2
+     - Diode-connected pMOS loads give a gain of 1.6 to 1.7 at every
+       corner. rhigh loads sized for 10 at ss_cold give 7.9 at tt and 5.3
+       at ff_hot, and a tail taken from vbp follows the mode to 75 nA at
+       2 kHz, where the gain falls to 1.6 at ff_hot. With P1 the error
+       comparator's offset referred to e would be about 1.4 mV at 16 kHz
+       and 4.6 mV at 2 kHz at ff_hot, worse than now.
+     - serious
+     - A tail from a fixed tap of ibias and a gain that holds at ff_hot,
+       for example a current that tracks UT/R.
+     - Not built.
+   * - P3
+     - Each latch input draws 21 pA of gate current at ff_hot with the
+       strobe low, against 0.2 pA through the open storage switch, so the
+       stored level drifts 32 mV over the 250 us hold in 2 kHz mode. A 3 %
+       difference between the two gates would leave 1 mV to 1.4 mV at the
+       latch, and the kit does not model gate-current mismatch.
+     - moderate
+     - A larger storage capacitor, or a latch pair with negligible gate
+       current, simulated with the two gate currents set apart.
+     - Not built.
+
+The reviewer found the phase order sound (the storage switches open at the
+fall of phi1e, 198 ns before phi1 falls, while the preamplifier's inputs
+are still on vref), the preamplifier settled long before the strobe, the
+injection mismatch of minimum switches a few hundredths of a millivolt at
+e, the decision 9 ns after the strobe at ss_cold, and the power about
+0.8 uW. Whether the derivative comparator's trip would go at all depends
+on its cause, which is not separated: unequal loads on dout and ddum would
+not be removed by a preamplifier.

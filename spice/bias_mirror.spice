@@ -38,11 +38,14 @@ xmp3  vcp   vcp   vdd   vdd sg13_lv_pmos w=0.15u l=12u
 
 * bias line decoupling
 * The nMOS cascodes swing between triode in reset and saturation in phi2,
-* and their gate charge kicks vcn by about 35 fC an amplifier at each phase
-* edge. 5 pF keeps that under 30 mV; 1 pF holds the other lines.
+* and their gate charge kicks vcn by about 35 fC a unit amplifier at each
+* phase edge. The derivative's two amplifiers count eight units each, and
+* with 5 pF on vcn and 1 pF on the others the settling residue at ss_cold
+* grew from 0.025 % to 0.069 % (xi10) and 0.080 % (derivative). 10 pF and
+* 2 pF brought it to 0.023 % and 0.024 %.
 xcdib ibias vss cap_cmim w=25.8u l=25.8u
-xcdbp vbp   vdd cap_cmim w=25.8u l=25.8u
-xcdcp vcp   vdd cap_cmim w=25.8u l=25.8u
-xcdcn vcn   vss cap_cmim w=57.7u l=57.7u
+xcdbp vbp   vdd cap_cmim w=36.5u l=36.5u
+xcdcp vcp   vdd cap_cmim w=36.5u l=36.5u
+xcdcn vcn   vss cap_cmim w=81.6u l=81.6u
 
 .ends bias_mirror
