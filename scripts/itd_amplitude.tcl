@@ -40,12 +40,12 @@ set started [clock milliseconds]
 # Cases
 # ------------------------------------------------------------------------------
 
-# Quarter decades of microphone peak up to the 100 mV full scale. At 27 us
-# and 1 kHz the full scale gives 17 mV of x+ - x- at code zero, inside the
-# 25 mV that xi10 takes. 27 us keeps the settled code clear of the DAC's
-# clamp at level 127, since the model's 16 kHz scale reads about 4 % long.
+# Quarter decades of microphone peak up to the 100 mV full scale. At 28.5 us
+# and 1 kHz the full scale gives 18 mV of x+ - x- at code zero, inside the
+# 25 mV that xi10 takes, and the settled code stays clear of the counter's
+# end at 2047.
 set amplitudes_mv {1.8 3.2 5.6 10 18 32 56 100}
-set delays_us     {1.48 27.0}
+set delays_us     {1.48 28.5}
 set tones         {16 1000 16 200 2 200}
 set clocks        4096
 set window        1024
