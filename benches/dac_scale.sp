@@ -7,11 +7,13 @@ Palvane dac_scale: delay per DAC code against one step of 0.2277 us
 * with bench phases. The common mode of the microphones ramps up by acm from
 * the middle of phi1 to just past the strobe and falls back in the next
 * phi1, up in every clock of the first pass and down in the second, so that
-* each clock follows one of the same sign, as in a slow tone. A square wave would reverse, from clock to clock, the
-* charge that each phase leaves on vref, which a slow tone never does. The
-* code changes in the middle of phi1. At 16 kHz that charge still moves the
-* next clock, since vref recovers in about 25 us, so a group has two clocks
-* and only the second is read. At 2 kHz a group is one clock.
+* each clock follows one of the same sign, as in a slow tone. A square wave
+* would reverse, from clock to clock, the charge that each phase leaves on
+* vref, which a slow tone never does. The code changes in the middle of
+* phi1, and a group has two clocks, of which only the second is read. At
+* 16 kHz vref still carries the last group's charge in the first clock. At
+* 2 kHz the first clock of code -1 follows full code, and even at reltol
+* 1e-6 it read the step 1.1 % off, against 0.1 % from the second clock.
 *
 * Groups in each pass:
 *   0       settling, code zero
@@ -31,7 +33,7 @@ Palvane dac_scale: delay per DAC code against one step of 0.2277 us
 .param acm    = {fs_khz > 8 ? 15m : 35m}
 .param acmseg = {fs_khz > 8 ? acm : acm/8}
 .param adiff  = 5m
-.param slot   = {fs_khz > 8 ? 2*tclk : tclk}
+.param slot   = {2*tclk}
 .param shift  = {tclk/4}
 .param pass   = {20*slot}
 .func  edge(j) {j*slot}

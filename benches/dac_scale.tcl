@@ -14,7 +14,7 @@ set fs_khz $env(SIGNOFF_FS_KHZ)
 # one DAC step of the code's +/-29.15 us range
 set step   [expr {29.15e-6 / 128}]
 set codes  {1 2 4 8 16 32 64 127}
-set settle [expr {$fs_khz > 8 ? 2 : 1}]
+set settle 2
 
 set data [bench::distinct [meas::read_table [file join $dir dac_scale.dat]]]
 set time [dict get $data time]
@@ -86,11 +86,9 @@ foreach a $opened b $decided pa $micp_a na $micn_a pb $micp_b nb $micn_b \
 # Figures
 # ------------------------------------------------------------------------------
 
-# At 16 kHz the first clock of a group still carries the last group's
-# charge on vref, so only steady clocks are read.
-if {$fs_khz > 8} {
-    set clocks [dac::steady $clocks]
-}
+# The first clock of a group still carries the last group's state, so
+# only steady clocks are read.
+set clocks [dac::steady $clocks]
 set mode_seg [expr {$fs_khz > 8 ? 1 : 0}]
 set result [dac::scale $clocks $codes $mode_seg $step]
 

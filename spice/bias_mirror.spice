@@ -38,14 +38,15 @@ xmp3  vcp   vcp   vdd   vdd sg13_lv_pmos w=0.15u l=12u
 
 * bias line decoupling
 * The nMOS cascodes swing between triode in reset and saturation in phi2,
-* and their gate charge kicks vcn by about 35 fC a unit amplifier at each
-* phase edge. The derivative's two amplifiers count eight units each, and
-* with 5 pF on vcn and 1 pF on the others the settling residue at ss_cold
-* grew from 0.025 % to 0.069 % (xi10) and 0.080 % (derivative). 10 pF and
-* 2 pF brought it to 0.023 % and 0.024 %.
+* and their gate charge kicks vcn at each phase edge, the derivative's two
+* amplifiers eight times as hard as a unit one. With 5 pF the kick reaches
+* 70 mV at ff_wcs and vcn recovers in about 20 us. 10 pF halved the kick,
+* but in 2 kHz mode its slower tail still moved the derivative's outputs at
+* the strobe (settle, 0.10 % at ss_cold). vbp and vcp keep 2 pF, because
+* with 1 pF dac_scale stopped at ff_hot with "timestep too small" on ibias.
 xcdib ibias vss cap_cmim w=25.8u l=25.8u
 xcdbp vbp   vdd cap_cmim w=36.5u l=36.5u
 xcdcp vcp   vdd cap_cmim w=36.5u l=36.5u
-xcdcn vcn   vss cap_cmim w=81.6u l=81.6u
+xcdcn vcn   vss cap_cmim w=57.7u l=57.7u
 
 .ends bias_mirror
