@@ -29,10 +29,12 @@ Palvane dac_scale: delay per DAC code against one step of 0.2277 us
 
 * 15 mV moves the 16 kHz derivative output by about 100 mV. At 2 kHz the
 * xi10 common mode, five times xcm, sets the limit, so 35 mV keeps both
-* outputs inside the window at 1.08 V.
+* outputs inside the window at 1.08 V. Code 1 moves e by only about 0.2 mV
+* at 2 kHz, and x+ - x- of 5 mV put e of 50 mV on the code-zero clocks,
+* whose few microvolts of numerical error moved code 1's step by up to 1 %.
 .param acm    = {fs_khz > 8 ? 15m : 35m}
 .param acmseg = {fs_khz > 8 ? acm : acm/8}
-.param adiff  = 5m
+.param adiff  = {fs_khz > 8 ? 5m : 2m}
 .param slot   = {2*tclk}
 .param shift  = {tclk/4}
 .param pass   = {20*slot}

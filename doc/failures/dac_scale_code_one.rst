@@ -39,10 +39,17 @@ Fix
    1 within 0.15 % (+0.72 % and +0.57 %, -0.64 % and -0.70 % at ss_cold;
    +0.23 % and +0.25 %, -0.42 % and -0.46 % at ff_hot). At reltol 1e-6
    the same two-clock deck reads code +1 at -0.11 % and code -1 at +0.09 %,
-   and codes 1 to 127 within 0.61 % (code -4). So at the bench's tolerance
-   code 1 still scatters by up to 0.7 %, inside the 1 % row, and a run at
-   1e-6 took 23 minutes against about 8. The 2 kHz runs take twice as long
-   as with one clock a group.
+   but at the bench's tolerance it still read code +1 0.96 % short at tt.
+
+   The rest of the scatter comes from the code-zero clocks. The slope at
+   code zero is fitted together with the gradient gain from clocks with
+   x+ - x- of +5 mV and -5 mV, which carry e of 50 mV, and their few
+   microvolts of error at reltol 1e-4 move code 1's step by about 1 %. In
+   2 kHz mode x+ - x- is now 2 mV. With it the bench reads code +1 and
+   code -1 at +0.30 % and -0.40 % at tt and -0.01 % and +0.09 % at ss_cold,
+   against -0.81 % and +0.12 %, +0.57 % and -0.70 % with 5 mV on the same
+   netlists. A run at reltol 1e-6 took 23 minutes against about 8, and the
+   2 kHz runs with two clocks a group take twice as long as with one.
 
 Run
    The tolerance rows and the two-clock copies are scratch copies of the
