@@ -42,9 +42,11 @@ xmp3  vcp   vcp   vdd   vdd sg13_lv_pmos w=0.15u l=12u
 * amplifiers eight times as hard as a unit one. With 5 pF the kick reaches
 * 70 mV at ff_wcs and vcn recovers in about 20 us. 10 pF halved the kick,
 * but in 2 kHz mode its slower tail still moved the derivative's outputs at
-* the strobe (settle, 0.10 % at ss_cold). vbp and vcp keep 2 pF, because
-* with 1 pF dac_scale stopped at ff_hot with "timestep too small" on ibias.
-xcdib ibias vss cap_cmim w=25.8u l=25.8u
+* the strobe (settle, 0.10 % at ss_cold). ibias, vbp and vcp take 2 pF.
+* With 1 pF on vbp and vcp, dac_scale stopped at ff_hot with "timestep too
+* small" on ibias, and with 1 pF on ibias so did one cmleak sample at
+* ff_hot in 2 kHz mode, at a clock boundary where nothing switched.
+xcdib ibias vss cap_cmim w=36.5u l=36.5u
 xcdbp vbp   vdd cap_cmim w=36.5u l=36.5u
 xcdcp vcp   vdd cap_cmim w=36.5u l=36.5u
 xcdcn vcn   vss cap_cmim w=57.7u l=57.7u

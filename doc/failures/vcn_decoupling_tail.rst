@@ -34,8 +34,13 @@ Fix
    vcn is back to 5 pF, which meets both settling rows at ss_cold with
    margin in both modes. vbp and vcp keep 2 pF, because with 1 pF the
    dac_scale run at ff_hot in 16 kHz mode stopped with "timestep too
-   small" at node ibias, 3.97 ms into the run, which was not traced
-   further.
+   small" at node ibias, 3.97 ms into the run. The CI run of commit
+   ceee264, with 1 pF on ibias, then stopped one cmleak sample at ff_hot in
+   2 kHz mode in the same way (sample 5, 16.5 ms, a clock boundary where no
+   source switches, step 5e-18 s). Copies of that run completed with 2 pF
+   on ibias (e_offset 1.17 mV) and with 10 pF on vcn (1.17 mV), so ibias
+   takes 2 pF as well. Neither stop was traced further than the node that
+   ngspice named.
 
    A derivative amplifier with a 16/2 um nMOS cascode in place of 16/8 um,
    which cuts its gate charge by four, was tried as well. It read 0.022 %
