@@ -7,9 +7,9 @@ Palvane datasheet
 Palvane estimates the interaural time difference (ITD) between two opposite
 microphones of a four-microphone array 10 mm across, where the largest ITD
 is 29.15 us. It is built in IHP SG13G2 with sg13_lv devices, runs from
-1.2 V and draws about 2 uW, and delivers a 12-bit code with an LSB of
-14.23 ns. The method is the gradient flow of Micropower Gradient Flow
-Acoustic Localizer, Sections II and III.
+1.2 V and draws 5.3 uW in 16 kHz mode and 1.9 uW in 2 kHz mode, and
+delivers a 12-bit code with an LSB of 14.23 ns. The method is the gradient
+flow of Micropower Gradient Flow Acoustic Localizer, Sections II and III.
 
 With x+ = s(t + tau/2) and x- = s(t - tau/2), the difference x+ - x- is
 close to tau ds/dt. The gradient stage forms e = 10 (x+ - x-) from the
@@ -20,9 +20,12 @@ D into the n-side summing node, so at code k
     e = (2 tau C1 / C2 - k cu Gd T / (2 C2)) ds/dt,
 
 which vanishes at tau = k cu Gd T / (4 C1). With cu = 2.168 fF, C1 = 999 fF
-and Gd = C1d / C2d = 6.72, one DAC step is 0.2277 us at 16 kHz. The counter
-steps by +1 when sgn(e) equals sgn(D) and by -1 otherwise, and its top bits,
-rounded as (itd + 8) >>> 4 and clamped to plus and minus 127, set the DAC.
+and Gd = C1d / C2d = 6.72, one DAC step is 0.2277 us at 16 kHz. Both
+stages lag a moving input, which shortens the span of D that the DAC
+subtracts, so C1d is drawn 3.1 % larger in 16 kHz mode and 1.3 % larger in
+2 kHz mode to keep that step under a tone. The counter steps by +1 when
+sgn(e) equals sgn(D) and by -1 otherwise, and its top bits, rounded as
+(itd + 8) >>> 4 and clamped to plus and minus 127, set the DAC.
 
 Every gain element is a cascoded pseudo-nMOS inverter in weak inversion,
 reset through a T-switch in phi1 with its feedback capacitor on vref, so each
@@ -94,33 +97,37 @@ Corner ff_hot         ff devices, bcs passives, 1.32 V, 70 C
 Each block is one subcircuit in ``spice/``, and the logic is
 ``rtl/lms_update.sv``.
 
-=================  =============================================================
-Cell               Contents
-=================  =============================================================
-cascode_inverter   input nMOS 1/4 um, nMOS cascode 2/8 um, pMOS cascode 2/1 um,
-                   pMOS source 1/4 um; 230 nA at 16 kHz, a quarter at 2 kHz
-xi10_stage         two amplifiers, C1 = 5 x 0.2 pF and C2 = 0.2 pF a side, input
-                   and feedback transmission gates, reset T-switch of two
-                   0.15/0.13 um nMOS with a 1 pF midpoint hold, both 7-bit DAC
-                   arrays of 2.168 fF units with 17 dummy units on each summing
-                   node; drawn (section 9)
-xi00_derivative    two amplifiers; C1d of 16 x 42.3 fF in eight segments (seven
-                   parked on vref at 2 kHz), C2d = 46 units and their 10 fF
-                   wiring share, T-switches as in xi10_stage; the dummy's C1d
-                   plates sit on vss
-dac_switches       per bit and side a plate switch onto vref or the side's bus;
-                   the buses rest on vref in phi1 and carry dout or ddum by sign
-                   in phi2
-comparator         StrongARM latch with 39 um2 input devices (28/1.4 um) and a
-                   NOR output latch
-bias_mirror        IBIAS mirror, 4:1 mode ratio, cascode biases from a replica on
-                   an rhigh resistor, decoupling of every bias line
-reference_divider  vref = VDD/2 from 2 x 2.4 Mohm rhigh with 20 pF
-clock_phases       non-overlapping phi1 and phi2 with complements, phi1e, the
-                   comparator strobe and the logic clock
-lms_update         saturating 12-bit counter and the rounded, clamped DAC level;
-                   192 cells of sg13g2_stdcell after the stock OpenROAD flow
-=================  =============================================================
+====================  =============================================================
+Cell                  Contents
+====================  =============================================================
+cascode_inverter      input nMOS 1/4 um, nMOS cascode 2/8 um, pMOS cascode 2/1 um,
+                      pMOS source 1/4 um; 230 nA at 16 kHz, a quarter at 2 kHz
+derivative_amplifier  cascode_inverter eight times as wide, so that its lag behind
+                      a moving input does not grow with the DAC load
+xi10_stage            two amplifiers, C1 = 5 x 0.2 pF and C2 = 0.2 pF a side, input
+                      and feedback transmission gates, reset T-switch of two
+                      0.15/0.13 um nMOS with a 1 pF midpoint hold, both 7-bit DAC
+                      arrays of 2.168 fF units with 17 dummy units on each summing
+                      node; drawn (section 9)
+xi00_derivative       two derivative amplifiers; C1d of 16 units in eight
+                      segments (seven parked on vref at 2 kHz), 42.8 fF for
+                      segment 0 and 43.7 fF for the others, C2d = 46 units and
+                      their 10 fF wiring share at every corner, T-switches as in
+                      xi10_stage; the dummy's C1d plates sit on vss
+dac_switches          per bit and side a plate switch onto vref or the side's bus;
+                      the buses rest on vref in phi1 and carry dout or ddum by sign
+                      in phi2
+comparator            StrongARM latch with 39 um2 input devices (28/1.4 um) and a
+                      NOR output latch
+bias_mirror           IBIAS mirror, 4:1 mode ratio, cascode biases from a replica on
+                      an rhigh resistor, decoupling of 5 pF on vcn and 2 pF on
+                      ibias, vbp and vcp
+reference_divider     vref = VDD/2 from 2 x 2.4 Mohm rhigh with 20 pF
+clock_phases          non-overlapping phi1 and phi2 with complements, phi1e, the
+                      comparator strobe and the logic clock
+lms_update            saturating 12-bit counter and the rounded, clamped DAC level;
+                      192 cells of sg13g2_stdcell after the stock OpenROAD flow
+====================  =============================================================
 
 Every internal switching node of clock_phases, comparator and dac_switches
 carries an estimated wire load (the kit's cparasitic at 0.15 fF a
@@ -132,7 +139,7 @@ from and is overwritten by the first strobe.
 ----------
 
 Every figure in this section comes from one whole sign-off of a clean clone
-of commit e5e12d3 through ``.ci/run`` (the CI run below), unless a line
+of commit ea9ed93 through ``.ci/run`` (the CI run below), unless a line
 names another run. The transistor figures simulate the drawn xi10 core as
 extracted (capacitance only) with every other block as its schematic and
 estimated wire loads. Model figures use the real-number model with
@@ -144,43 +151,43 @@ not judged.
 =====================  ==============  ==========  ==========  ==========  ===========  ===========
 Row                    Limit           tt          ss_cold     ff_hot      Netlist      Bench
 =====================  ==============  ==========  ==========  ==========  ===========  ===========
-channel_itd_tt         <= 0.5 us       0.007       --          --          extracted    channel
+channel_itd_tt         <= 0.5 us       0.009       --          --          extracted    channel
 channel_itd_corners    <= 0.5 us       --          0.007       0.005       extracted    channel
-channel_agree          >= 95 %         100         100         98.4        model vs.    channel
+channel_agree          >= 95 %         96.9        100         95.8        model vs.    channel
                                                                            extracted
 channel_code           <= 20 steps     0           0           0           model vs.    channel
                                                                            extracted
 logic_slips            <= 0 clocks     0           0           0           extracted    channel
-channel_iterations     <= 3000         2841        2830        2931        extracted    channel
-model_xi10             <= 2 % FS       1.22        1.20        1.32        model vs.    model_xi10
+channel_iterations     <= 3000         2896        2897        2987        extracted    channel
+model_xi10             <= 2 % FS       0.24        0.23        0.27        model vs.    model_xi10
                                                                            extracted
-model_itd (stretch)    <= 1 us rms     0.42        --          --          model        model_itd
-noise_xi10             <= 100 uVrms    35.7        69.6        47.6        extracted    noise
-gain_xi10              <= 2 %          0.50        0.51        0.64        extracted    gain
-cm_leak                <= -40 dB       -76.0       -73.1       -73.5       extracted    cmleak
-e_offset               <= 2 mV         1.58        1.24        1.93        extracted    cmleak
-settle_xi10            <= 0.1 %        --          0.025       --          extracted    settle
-settle_ddt             <= 0.1 %        --          0.051       --          extracted    settle
-pm_xi10                >= 60 deg       88.1        87.4        87.8        schematic    stability
-pm_ddt                 >= 60 deg       89.1        88.7        89.0        schematic    stability
+model_itd (stretch)    <= 1 us rms     0.34        --          --          model        model_itd
+noise_xi10             <= 100 uVrms    49.8        30.4        47.7        extracted    noise
+gain_xi10              <= 2 %          0.49        0.50        0.63        extracted    gain
+cm_leak                <= -40 dB       -69.9       -66.5       -65.7       extracted    cmleak
+e_offset               <= 2 mV         1.20        0.70        2.75        extracted    cmleak
+settle_xi10            <= 0.1 %        --          0.068       --          extracted    settle
+settle_ddt             <= 0.1 %        --          0.080       --          extracted    settle
+pm_xi10                >= 60 deg       88.1        87.5        87.8        schematic    stability
+pm_ddt                 >= 60 deg       83.9        80.8        83.7        schematic    stability
 a0_amp                 >= 72 dB        61.3        48.1        62.5        schematic    stability
-clock_hold             >= 3            3.90        3.26        3.79        extracted    clock
+clock_hold             >= 3            3.93        3.25        3.81        extracted    clock
 clock_gap              >= 3 ns         4.99        6.52        4.33        extracted    clock
 comparator_offset      <= 3 mV         1.99        1.59        2.64        schematic    comparator
-dac_scale              <= 1 %          0.27        0.99        1.44        extracted    dac_scale
-dac_linearity          <= 0.5 steps    0.023       0.046       0.34        extracted    dac_scale
+dac_scale              <= 1 %          0.48        0.70        0.69        extracted    dac_scale
+dac_linearity          <= 0.5 steps    0.22        0.21        0.25        extracted    dac_scale
 dac_map                <= 0 plates     0           0           0           extracted    dac_map
-d_offset (stretch)     <= 3.2 mV       0.99        1.06        1.45        extracted    doffset
-power_16k              <= 10 uW        2.03        --          --          extracted,   power
+d_offset (stretch)     <= 3.2 mV       1.28        1.05        2.81        extracted    doffset
+power_16k              <= 10 uW        5.25        --          --          extracted,   power
                                                                            flow logic
-power_2k               <= 3 uW         1.12        --          --          extracted,   power
+power_2k               <= 3 uW         1.94        --          --          extracted,   power
                                                                            flow logic
 lms_bench              <= 0 failures   0           --          --          RTL          lms_bench
 lms_reset              <= 0 outputs    0           --          --          RTL          lms_reset
 lms_route              <= 0            0           --          --          routed       lms_flow
 lms_slack_slow         >= 0 ns         0.561       --          --          routed       lms_flow
 lms_slack_fast         >= 0 ns         0.232       --          --          routed       lms_flow
-core_gain              <= 2 %          0.50        0.51        0.70        extracted    core_gain
+core_gain              <= 2 %          0.49        0.50        0.69        extracted    core_gain
 =====================  ==============  ==========  ==========  ==========  ===========  ===========
 
 Rows channel_itd_tt, channel_agree, channel_code, model_xi10, model_itd,
@@ -189,48 +196,56 @@ power_16k, power_2k and the lms rows are the specification's, and
 core_gain is the drawn core's own configuration. The others are the
 project's. model_itd and d_offset are stretch rows, which are printed and
 gate nothing. The sign-off of palvane.toml ended SIGNOFF OPEN, with 27 of
-29 spec items passed and a0_amp and dac_scale on the pending list
+29 spec items passed and a0_amp and e_offset on the pending list
 (section 10), and its three planted faults caught: DAC bits 2 and 3
-swapped (dac_map), the select of DAC bit 5 taken from bit 4 (model_xi10,
-9.7 % to 9.9 % of full scale in 16 kHz mode and 2.4 % to 2.5 % in 2 kHz
-mode, at every corner) and a counter that wraps at the top (lms_bench). The sign-off of xi10_stage.toml ended SIGNOFF PASS, with
-its layout fault caught. The whole CI run took 36 minutes of wall time and
-169 CPU-minutes on six cores of the machine.
+swapped (dac_map, 8 plates), the select of DAC bit 5 taken from bit 4
+(model_xi10, 2.5 % to 10.2 % of full scale over the corners and modes) and
+a counter that wraps at the top (lms_bench). The sign-off of
+xi10_stage.toml ended SIGNOFF PASS, with its layout fault caught. The whole
+CI run took 44.6 minutes of wall time and 192.3 CPU-minutes on six cores,
+while the accuracy run of the runs document and scratch simulations
+shared the machine's other two cores.
 
 The channel runs 192 clocks of the specification's case, a 1 kHz, 100 mV
 tone at 1.480 us (code 104), in 16 kHz mode from reset, with the logic
 under co-simulation. The code climbs one step a clock until it nears code
 104, with a pause near code 90 at ff_hot, and then dithers about the true
-code. The plot shows the trace at each corner from
-the CI run; tt and ss_cold give the same code at every clock.
+code. The plot shows the trace at each corner from the CI run.
 
 .. image:: channel_code.png
 
 The channel's error decisions agree with the model's, fed the
-transistors' own code, in every clock at tt and ss_cold and in 189 of 192
-at ff_hot, where the strobe's kickback into the xi10 outputs sets the
-error comparator's trip point at -0.26 mV. With 0.1 mV added to the
-model's e, the recorded case of the design review's DR3, agreement is
-97.4 %, 97.4 % and 95.8 %. The model's own closed loop ends on code 104 at
-every corner, as the transistors do.
+transistors' own code, in 186, 192 and 184 of 192 clocks at tt, ss_cold
+and ff_hot. The model takes each comparator's trip point from its
+parameter run (-0.15 mV, -0.07 mV and -0.24 mV for the error comparator),
+and the decisions that go against e read 6, 0 and 15 clocks. With 0.1 mV
+added to the model's e, the recorded case of the design review's DR3,
+agreement is 96.9 %, 96.4 % and 100 %. The model's own closed loop ends on
+code 104 at every corner, as the transistors do.
 
 The noise is an estimate: ngspice has no periodic noise analysis, so the
 noise bench adds the .noise of each stage held in its amplify phase to
 the sampled kT/C of the netlist's capacitors. The plot gives the
-input-referred density at tt.
+input-referred density at tt. The tt figure read 35.7 uVrms in the CI run
+of commit e5e12d3, 70.9 uVrms in that of commit e35d86d and 49.8 uVrms
+here, while the circuit changed only in the derivative stage and the bias
+decoupling. The noise deck finds its operating point only through
+ngspice's transient fallback at tt (section 10), which may set it.
 
 .. image:: noise_spectrum.png
 
-The power divides as the table shows (power, tt, the CI run).
+The power divides as the table shows (power, tt, the CI run). The two
+derivative amplifiers, eight units wide, draw most of the signal path's
+share.
 
 =======================================  ========  ========
 Part                                     16 kHz    2 kHz
 =======================================  ========  ========
-Signal path, bias, reference and DAC     1.889 uW  1.073 uW
+Signal path, bias, reference and DAC     5.115 uW  1.892 uW
 Comparators                              0.022 uW  0.004 uW
 clock_phases                             0.049 uW  0.010 uW
 Logic, the flow's netlist                0.068 uW  0.033 uW
-Total                                    2.027 uW  1.119 uW
+Total                                    5.253 uW  1.938 uW
 =======================================  ========  ========
 
 6. Model
@@ -253,54 +268,103 @@ switches, both comparators, bias and reference, with bench phases) at the
 same corner and mode, which every model bench makes for itself. The run
 holds a tone period at code zero and half a period at each of +7, -7,
 +127 and -127 under a tone at fs/16 at 2 us in 16 kHz mode, and six
-clocks at zero and three a level under a tone at fs/8 in 2 kHz mode. A line fit against the model with unit gains gives Gx, e0, Gd and
-D0, and a fit on the remainder gives s and d for each sign. In 16 kHz mode a staircase at
-code zero follows, with e in 0.04 mV steps and D in 0.8 mV steps, and the
+clocks at zero and three a level under a tone at fs/8 in 2 kHz mode. A
+line fit against the model with unit gains gives Gx, e0, Gd and D0, and a
+fit on the remainder gives s and d for each sign. In 16 kHz mode a
+staircase at code zero follows, with e in 0.04 mV steps and D in 0.8 mV steps, and the
 comparators' trip points t are read there against e and D 20 ns ahead of
 the strobe, so they carry the strobe's kickback. Gx and Gd are read at the
-strobe, so they also carry the settling residue (at most 0.051 % at
+strobe, so they also carry the settling residue (at most 0.080 % at
 ss_cold, settle), which has no parameter of its own. The table gives the
 16 kHz parameters of the channel bench in the CI run.
 
 =====================  ==========  ==========  ==========
 Parameter              tt          ss_cold     ff_hot
 =====================  ==========  ==========  ==========
-Gx                     9.952       9.942       9.948
-e0 (mV)                -0.097      -0.060      -0.146
-Gd                     5.979       6.011       5.921
-D0 (mV)                0.020       -0.062      0.096
-s, positive            0.011542    0.011375    0.011712
-d, positive            1.6e-5      2.2e-5      1.7e-5
-s, negative            0.011525    0.011359    0.011693
-d, negative            1.1e-5      1.7e-5      1.1e-5
-t, error (mV)          -0.128      -0.049      -0.256
-t, derivative (mV)     -2.96       -0.59       -4.48
+Gx                     9.949       9.939       9.944
+e0 (mV)                -0.076      -0.037      -0.126
+Gd                     6.288       6.376       6.181
+D0 (mV)                0.052       -0.017      0.128
+s, positive            0.011545    0.011379    0.011718
+d, positive            7.0e-6      1.3e-5      6.9e-6
+s, negative            0.011530    0.011362    0.011699
+d, negative            2.7e-6      6.4e-6      6.3e-7
+t, error (mV)          -0.147      -0.066      -0.235
+t, derivative (mV)     -1.39       +0.24       -2.12
 =====================  ==========  ==========  ==========
+
+The scale that these parameters give, Gd s / Gx, lies within 0.2 % of the
+tt value at every corner, since a larger Gd at ss_cold goes with a smaller
+step. The error comparator's trip point and e0 together are the error
+path's systematic offset, which the model carries into the ITD error
+against amplitude below.
 
 model_xi10 compares the model with the transistors on the xi10 output in a
 second run of the same path with a tone at 0.7 of the first, 80 mV, at
 -7 us, and a level that changes every two clocks through both polarities
-up to full code. The worst difference is 1.22 %, 1.20 % and 1.32 % of the
-250 mV full scale in 16 kHz mode and 0.20 %, 0.14 % and 0.33 % in 2 kHz
-mode. The largest differences in 16 kHz mode, 2.5 mV to 3.0 mV at tt,
-fall at full level reached from a level of the other sign. The model holds
-nothing from one clock to the next, and whether the reference's recovery
-from the levels before sets these differences was not separated.
+up to full code. The worst difference is 0.24 %, 0.23 % and 0.27 % of the
+250 mV full scale in 16 kHz mode and 0.07 %, 0.02 % and 0.22 % in 2 kHz
+mode.
 
 model_itd runs the model at tt on seeded broadband noise, 35 mV rms over
 100 Hz to 1.5 kHz with independent microphone noise 35 dB below, at eight
 delays from -19.3 us to 18.4 us for 4096 clocks each. The ITD error over
-the last 1024 clocks is 0.42 us rms. The same bench sweeps a 1 kHz tone
+the last 1024 clocks is 0.34 us rms. The same bench sweeps a 1 kHz tone
 across DAC level 6 in eighths of a step, 192 clocks each, and a tone over
 the whole range in both modes, 2400 clocks each. The plot gives the
 settled code less the true delay (model_itd, tt, the CI run).
 
 .. image:: itd_transfer.png
 
-In 16 kHz mode the model's scale lies about 4 % beyond the true delay, so
-the error grows to about 1.2 us at the ends of the range. In 2 kHz mode it
-stays within 0.27 us. The sweep across level 6 reads within half a step at seven of the
-nine points and 0.71 and 0.59 steps off at 6 6/8 and 6 7/8 (section 10).
+In 16 kHz mode the settled code stays within 0.11 us of the true delay
+over the whole range, and the sweep across level 6 reads within 0.40
+steps at all nine points. In 2 kHz mode the 250 Hz tone settles short by
+up to 0.54 us at 28 us (1.9 %), against 0.27 us before C1d was enlarged
+for 2 kHz mode, while dac_scale under a ramp reads the full code within
+0.31 % there (section 10).
+
+The ITD error that each corner's DAC scale implies at a delay of 29 us is
+the full code's error in dac_scale times 29 us. The table gives it for the
+positive and the negative full code (dac_scale, the CI run). A scale that
+reads short makes the code read long.
+
+=========  ==================  ==================
+Corner     16 kHz mode (us)    2 kHz mode (us)
+=========  ==================  ==================
+tt         +0.108 / +0.132     +0.042 / +0.072
+ss_cold    +0.139 / +0.158     +0.009 / +0.030
+ff_hot     +0.175 / +0.200     +0.065 / +0.090
+=========  ==================  ==================
+
+The error path's systematic offset (e0 and the error comparator's trip
+point) is a dead band around the true delay that grows as the tone gets
+quieter or lower. ``make itd-amplitude`` runs the model from reset for
+4096 clocks at every corner, from 1.8 mV to 100 mV peak, on the
+parameters of the CI run, and reads the mean code of the last 1024
+clocks. The table gives the error at 1.48 us (and at 28.5 us for the
+1 kHz tone) with the measured offsets, at 100 mV and 10 mV peak, and at
+100 mV with the mismatch budget added to e (the root sum of squares of
+the worst e_offset and comparator_offset samples at that corner, 1.6 mV to
+3.8 mV), whichever sign is worse.
+
+=========  ==================  ==================  ==================  ==================  ==============
+Corner     1 kHz, 16 kHz       1 kHz at 28.5 us    200 Hz, 16 kHz      200 Hz, 2 kHz       1 kHz, with
+           100 / 10 mV (us)    100 / 10 mV (us)    100 / 10 mV (us)    100 / 10 mV (us)    budget (us)
+=========  ==================  ==================  ==================  ==================  ==============
+tt         -0.007 / -0.185     +0.074 / +0.047     0.000 / +0.664      -0.007 / -0.448     -0.441
+ss_cold    -0.007 / -0.005     +0.072 / -0.104     -0.008 / -0.122     -0.007 / -0.690     -0.213
+ff_hot     -0.007 / -0.185     +0.072 / -0.104     +0.004 / +1.794     -0.220 / -1.385     -0.441
+=========  ==================  ==================  ==================  ==================  ==============
+
+With the measured offsets the full-scale tone reads within half a DAC
+level and one code (0.128 us) at every corner and tone, except the 2 kHz
+mode at ff_hot. The mismatch budget, which the comparators' own offsets
+dominate, widens the dead band to 0.2 us to 0.4 us at 1 kHz and to more
+than 1 us at 200 Hz. The plot gives the worst of the measured case and
+both signs of the budget at 1.48 us for every corner and tone (make
+itd-amplitude on the CI run).
+
+.. image:: itd_amplitude.png
 
 7. Logic
 --------
@@ -429,17 +493,25 @@ prints with its reason. The rows and findings below are open.
   2 kHz mode and 61.3 dB to 63.5 dB elsewhere against 72 dB. The kit's
   nMOS reaches an intrinsic gain of only 35 to 50 at 0.2 V, so a single
   telescopic stage stops near 65 dB at mid-rail and falls where the nMOS
-  cascode loses headroom. The gain-error rows it budgets for are met with
-  margin (gain_xi10 0.64 % worst against 2 %).
-- dac_scale, the project's DAC step row, reads 1.44 % at ff_hot in 2 kHz
-  mode against 1 %, and 0.99 % and 1.00 % at ss_cold and ff_hot in 16 kHz
-  mode. The kit scales the cparasitic that stands for C2d's wiring share
-  with the capacitor corner, while the extracted wiring of the DAC units
-  stays fixed.
-- The model's 16 kHz scale lies about 4 % beyond the true delay, as the
-  channel's balance point does, so the sweep across one DAC step misses
-  the design review's half step at two of nine points (0.71 steps).
-- The crossing corners, the run times above the plan's 3 minutes
-  (model_xi10 6.5 minutes a corner, model_itd 8.3 minutes, power about
-  6 minutes, the channel about 16 minutes a corner) and two bench details
-  stand in the pending list with their reasons.
+  cascode loses headroom. Three attempts are recorded in the failure note
+  "Amplifier open-loop gain short of 72 dB", and a regulated cascode met
+  the row at tt and ss_cold but read 58.7 dB at ff_hot. The gain-error
+  rows it budgets for are met with margin (gain_xi10 0.63 % worst against
+  2 %).
+- e_offset, the project's row for the offset of e under mismatch, reads
+  2.75 mV and 2.41 mV for two of ten samples at ff_hot in 2 kHz mode
+  against 2 mV. The samples drew new values when the end dummies joined
+  the extracted netlist, and the same sample on the netlist before them
+  reads 1.16 mV (runs document, section 8).
+- The comparators' own offsets set most of the dead band with mismatch.
+  An auto-zeroed preamplifier was read by a reviewer before any design
+  work and was not built (design review, section 6).
+- In 2 kHz mode the model settles up to 0.54 us short at 28 us for a
+  250 Hz tone, while dac_scale under a ramp reads the full code within
+  0.31 %. The difference was not traced.
+- Settling at the crossing corner ff_wcs reads 0.78 % and 1.01 % in
+  16 kHz mode, the run times above the plan's 3 minutes (model_itd
+  7.3 minutes, power 4.7 minutes, dac_scale about 4 minutes in 2 kHz mode
+  before its groups took two clocks,
+  the channel about 16 minutes a corner, in the CI run of commit e35d86d)
+  and two bench details stand in the pending list with their reasons.

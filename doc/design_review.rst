@@ -317,7 +317,10 @@ and ff_hot. The table lists the eight findings.
        faults, the clean-clone CI run of commit 88d7b64 took 37 minutes and
        183 CPU-minutes on 8 cores. A shorter 2 kHz parameter run and
        comparison brought the run of commit e5e12d3 to 36 minutes and
-       169 CPU-minutes on six cores.
+       169 CPU-minutes on six cores. With the wider derivative amplifier
+       and two clocks a group in dac_scale, the run of commit ea9ed93 took
+       44.6 minutes and 192.3 CPU-minutes on six cores while two more
+       cores ran the accuracy run.
    * - M2
      - The channel stopped at a rising clk edge at ss_cold for inputs other
        than the specification's, when one step carried the input buffer of
@@ -342,16 +345,27 @@ and ff_hot. The table lists the eight findings.
      - moderate
      - Three recorded attempts, or the analysis that shows 72 dB out of
        reach.
-     - Later: the work on the ITD's accuracy. Until then a0_amp stays in
-       the pending list with its figure.
+     - Now: three attempts in the failure note "Amplifier open-loop gain
+       short of 72 dB" (a longer pMOS cascode, a lower vcn, a regulated
+       nMOS cascode), none kept. The regulated cascode reads 74.7 dB at
+       ss_cold but 58.7 dB at ff_hot in 2 kHz mode. a0_amp stays in the
+       pending list with 48.1 dB.
    * - M5
      - The DAC scale reads up to 2.80 % (ff_hot, 2 kHz), which is 0.8 us at
        a delay of 29 us.
      - moderate
      - Trace code 1 at 2 kHz, make C2d's wiring share follow the corners,
        and give the full-range ITD error that each corner's scale implies.
-     - Later: the work on the ITD's accuracy, with dac_scale pending until
-       then.
+     - Now: the bench ramps the common mode through phi2 as a tone does,
+       reads the second clock of each group in both modes and takes 2 mV
+       of x+ - x- in 2 kHz mode, and C2d's wiring share stays fixed over
+       the corners (failure notes "Channel balanced 3 % to 4 % beyond the
+       true delay" and "DAC scale of code 1 in 2 kHz mode set by the clock
+       before it"). Code 1 in 2 kHz mode, traced at reltol 1e-6, reads
+       -0.11 % and +0.09 %. dac_scale reads 0.48 %, 0.70 % and 0.69 % at
+       tt, ss_cold and ff_hot in the CI run of commit ea9ed93, which the
+       datasheet turns into an ITD error of +0.04 us to +0.20 us at
+       29 us.
    * - M6
      - The C1 and C2 row of the drawn core has no end dummies.
      - minor
@@ -377,16 +391,15 @@ and ff_hot. The table lists the eight findings.
      - Separate the ff_hot offset, then trace the channel's scale with
        clock_phases and judge an accuracy run against the model.
      - Now: the ff_hot offset is the strobe's kickback into the xi10
-       outputs (failure note "Error decisions against e at ff_hot"), and the
-       channel prints the decisions against e read 20 ns and 1 ns ahead of
-       the strobe. The model takes the offset as the error comparator's
-       trip point (-0.26 mV at ff_hot) and agrees in 189 of 192 decisions
-       there. Its parameters, taken under a tone with bench phases, give the
-       channel's own dither codes and a scale about 4 % beyond the true
-       delay at 16 kHz, so clock_phases does not set the scale. What
-       separates the tone's scale from that of the steps in dac_scale
-       (0.2 % to 1 %) was not traced. Later: the scale and the accuracy
-       run.
+       outputs (failure note "Error decisions against e at ff_hot"), which
+       the model carries as the error comparator's trip point. The scale
+       came from both stages' lag behind a moving input, which steps in
+       dac_scale hid (failure note "Channel balanced 3 % to 4 % beyond the
+       true delay"). A derivative amplifier eight units wide and a C1d 3.1 %
+       larger put the model's 16 kHz range within 0.11 us of the true delay
+       (model_itd, tt, CI run of commit ea9ed93), and the accuracy run at
+       ss_cold and ff_hot settles on the model's balance point within
+       0.011 us at four inputs (runs document, section 9).
 
 6. Review of a preamplifier ahead of the comparators
 -----------------------------------------------------

@@ -138,6 +138,29 @@ the settling rows at ss_cold only, so this case stands in the pending list
 with its figure. a0_min_db falls to 45.0 dB at ss_hot in 2 kHz mode, below
 its 48.1 dB at the sign-off corners, and stays pending with a0_amp.
 
+Two of these cases were run once more after the derivative amplifier was
+made eight units wide. The comparator bench at ss_bcs, on the schematic at
+commit e5454d7, completed every trial of all ten samples, with 1.61 mV at
+worst. The settle bench at ff_wcs was run with ``signoff sim`` on the
+scratch configuration at commit e5454d7 (vcn 10 pF), and from copies of the
+settle deck of the CI run of commit e35d86d with its corner lines and the
+decoupling of commit 1fadf52 (vcn 5 pF). The table gives both. Before the
+wider amplifier the corner read 0.066 % and 0.222 % at worst over both
+modes (table above).
+
+========================  ===================  ===================
+Decoupling of vcn         16 kHz, xi10 / ddt   2 kHz, xi10 / ddt
+========================  ===================  ===================
+10 pF                     0.25 / 0.33 %        0.35 / 1.03 %
+5 pF                      0.78 / 1.01 %        0.32 / 0.89 %
+========================  ===================  ===================
+
+In 16 kHz mode the derivative's amplifiers kick vcn by 68 mV at the start of
+phi2, and the outputs follow its recovery (failure note "Derivative settling
+missed in 2 kHz mode after wider vcn decoupling"). In 2 kHz mode vcn has settled 200 us into phi2, and the
+outputs drift on a curve while each T-switch midpoint sits 7 mV to 14 mV
+from its summing node. The case stays in the pending list.
+
 5. Channel sweep
 ----------------
 
@@ -218,3 +241,69 @@ The 2 kHz figure moves by 0.0005 % of full scale, and the run is about a
 minute shorter. The option stays, because the DAC bench found that the
 default moved the e of single bits by up to 2 % in 2 kHz mode, and the
 model's steps are fitted from the same kind of run.
+
+8. Offset of e under the end dummies' mismatch draws
+-----------------------------------------------------
+
+The CI run of commit e35d86d read e_offset at 2.75 mV for mismatch sample
+10 at ff_hot in 2 kHz mode, against 2 mV, where earlier runs had read
+1.93 mV at worst. The cmleak bench of that sample was run again from a copy
+of its deck with one change each, with ngspice outside the project. The
+table gives the three runs.
+
+==========================================  ==========  ==========
+Netlist of the xi10 stage                   e_offset    Leakthrough
+==========================================  ==========  ==========
+Extracted with the end dummies (CI run)     2.745 mV    -65.7 dB
+Extracted before the dummies (122dce1)      1.164 mV    -96.9 dB
+With the two dummy capacitors deleted       1.202 mV    -101.7 dB
+==========================================  ==========  ==========
+
+Deleting the dummies, whose plates are both on vss, changes nothing
+electrically. It only gives every device after them in the extracted
+netlist the mismatch values that the same sample drew before. The 2.75 mV
+is therefore another draw of the same distribution, not a change of the
+circuit. Its ten samples at ff_hot in 2 kHz mode spread with 1.36 mV rms,
+and two of them exceed 2 mV, so e_offset stands in the pending list. Raising
+vcn's decoupling from 5 pF to 10 pF moved sample 10 by 4 uV.
+
+
+9. Accuracy run
+---------------
+
+``make accuracy`` ran the channel bench for 192 clocks at ss_cold and
+ff_hot at the four inputs of tests/cases/accuracy.txt, two runs at a time,
+from a clean clone of commit 1fadf52. Its circuit differs from that of the
+datasheet's CI run only in 1 pF rather than 2 pF on ibias. The xi10 stage
+is the extracted netlist of the drawn core, and every other block is its
+schematic. Each run also closes the model's loop on the parameters of its
+own corner (model bias). The true code is the delay over 14.23 ns, and the
+ITD bias is the mean of the last 64 codes less the true delay. The table
+gives each run.
+
+===========  =======  ========  =====  ======  ==========  ========  ======  ===========  =======  =========  ==========  =========
+Case         Corner   Delay     Tone   Peak    Iterations  Against   True    Last 64      Mean     ITD bias   Model bias  Agreement
+                      (us)      (Hz)   (mV)    a clock     e         code    codes        code     (us)       (us)        (%)
+===========  =======  ========  =====  ======  ==========  ========  ======  ===========  =======  =========  ==========  =========
+acc_pos_1k   ss_cold  1.300     1000   100     2912        0         91.3    87 to 88     87.5     -0.055     -0.055      100
+acc_pos_1k   ff_hot   1.300     1000   100     3010        21        91.3    87 to 89     87.6     -0.053     -0.053      98.4
+acc_neg_1k   ss_cold  -1.050    1000   100     2908        0         -73.8   -73 to -72   -72.5    +0.018     +0.018      100
+acc_neg_1k   ff_hot   -1.050    1000   100     3011        10        -73.8   -73 to -71   -72.4    +0.020     +0.016      94.8
+acc_pos_500  ss_cold  0.800     500    100     2941        9         56.2    55 to 57     55.6     -0.009     -0.009      100
+acc_pos_500  ff_hot   0.800     500    100     2957        63        56.2    50 to 58     54.6     -0.023     -0.012      81.8
+acc_third    ss_cold  -1.420    1000   33      2905        19        -99.8   -105 to -103 -104.4   -0.066     -0.066      99.5
+acc_third    ff_hot   -1.420    1000   33      2935        95        -99.8   -95 to -87   -91.0    +0.125     +0.125      98.4
+===========  =======  ========  =====  ======  ==========  ========  ======  ===========  =======  =========  ==========  =========
+
+Every run completed with no logic slip, in 15 to 17 minutes each. The
+transistors settle where the model settles on the same corner's
+parameters, within 0.004 us in seven runs and 0.011 us in the 500 Hz run
+at ff_hot, whose decisions go against e in 63 clocks because the error
+slope at 500 Hz is half that at 1 kHz and the strobe's kickback at ff_hot
+is an offset of about 0.24 mV. The loop dithers about the DAC level
+boundary nearest its balance point, so every run reads within half a
+level and one code (0.128 us) of the true delay. The tone at a third of
+full scale at ff_hot dithers about code -88, the next boundary toward zero
+from the nearest one (-104), and reads 0.125 us, as the model does. The two full-scale 1 kHz runs at ff_hot
+took 3010 and 3011 iterations a clock, just above the 3000 that the
+project's channel_iterations row holds for the specification's case.

@@ -44,5 +44,8 @@ Fix
 Run
    The ramp, the late ramp, four times the width and clock_phases were
    scratch copies of the dac_scale deck on the netlists of commit 122dce1,
-   run with ngspice outside the project. The figures after the fix are
-   from ``signoff sim signoff/palvane.toml dac_scale`` at each corner.
+   run with ngspice outside the project. After the fix the CI run of
+   commit ea9ed93 reads the full code 0.37 % to 0.69 % short in 16 kHz
+   mode and within 0.31 % in 2 kHz mode (dac_scale), the model's 16 kHz
+   range within 0.11 us of the true delay (model_itd, tt), and the
+   channel's code 104 at every corner, as the model's.

@@ -33,7 +33,7 @@ the design review and a note on every design failure met so far are in
 The table follows section 5 of the datasheet and gives the worst figure of
 each row at each corner (tt / ss_cold / ff_hot), over both modes and every
 mismatch sample. Every figure comes from one whole sign-off of a clean
-clone of commit e5e12d3 through `.ci/run` (SIGNOFF OPEN on
+clone of commit ea9ed93 through `.ci/run` (SIGNOFF OPEN on
 signoff/palvane.toml with every miss on the pending list, SIGNOFF PASS on
 signoff/xi10_stage.toml). "Extracted" means the drawn xi10 core with every
 other block as its schematic and estimated wire loads on the digital
@@ -43,36 +43,38 @@ runs at the same corner. Rows that are not met or not built stand in
 
 | Row | Limit | tt / ss_cold / ff_hot | Netlist, bench |
 |---|---|---|---|
-| channel_itd_tt, channel_itd_corners | at most 0.5 us | 0.007 / 0.007 / 0.005 us (code 104 against 104) | extracted, channel |
-| channel_agree | at least 95 % | 100 / 100 / 98.4 % | model against extracted, channel |
+| channel_itd_tt, channel_itd_corners | at most 0.5 us | 0.009 / 0.007 / 0.005 us (code 104 against 104) | extracted, channel |
+| channel_agree | at least 95 % | 96.9 / 100 / 95.8 % | model against extracted, channel |
 | channel_code | at most 20 steps | 0 / 0 / 0 | model against extracted, channel |
 | logic_slips (project) | at most 0 | 0 / 0 / 0 | extracted, channel |
-| channel_iterations (project) | at most 3000 | 2841 / 2830 / 2931 | extracted, channel |
-| model_xi10 | at most 2 % of full scale | 1.22 / 1.20 / 1.32 % | model against extracted, model_xi10 |
-| model_itd (stretch) | at most 1 us rms | 0.42 us at tt | model, model_itd |
-| noise_xi10 (estimate) | at most 100 uVrms | 35.7 / 69.6 / 47.6 uVrms | extracted, noise |
-| gain_xi10 | at most 2 % | 0.50 / 0.51 / 0.64 % | extracted, gain |
-| core_gain | at most 2 % | 0.50 / 0.51 / 0.70 % | extracted core alone, core_gain |
-| cm_leak | at most -40 dB | -76.0 / -73.1 / -73.5 dB | extracted, cmleak |
-| e_offset (project) | at most 2 mV | 1.58 / 1.24 / 1.93 mV | extracted, cmleak |
-| settle_xi10, settle_ddt | at most 0.1 % | 0.025 % and 0.051 % at ss_cold | extracted, settle |
-| pm_xi10, pm_ddt | at least 60 deg | 87.4 deg worst | schematic, stability |
+| channel_iterations (project) | at most 3000 | 2896 / 2897 / 2987 | extracted, channel |
+| model_xi10 | at most 2 % of full scale | 0.24 / 0.23 / 0.27 % | model against extracted, model_xi10 |
+| model_itd (stretch) | at most 1 us rms | 0.34 us at tt | model, model_itd |
+| noise_xi10 (estimate) | at most 100 uVrms | 49.8 / 30.4 / 47.7 uVrms | extracted, noise |
+| gain_xi10 | at most 2 % | 0.49 / 0.50 / 0.63 % | extracted, gain |
+| core_gain | at most 2 % | 0.49 / 0.50 / 0.69 % | extracted core alone, core_gain |
+| cm_leak | at most -40 dB | -69.9 / -66.5 / -65.7 dB | extracted, cmleak |
+| e_offset (project) | at most 2 mV | 1.20 / 0.70 / 2.75 mV, not met | extracted, cmleak |
+| settle_xi10, settle_ddt | at most 0.1 % | 0.068 % and 0.080 % at ss_cold | extracted, settle |
+| pm_xi10, pm_ddt | at least 60 deg | 80.8 deg worst | schematic, stability |
 | a0_amp (project) | at least 72 dB | 61.3 / 48.1 / 62.5 dB, not met | schematic, stability |
-| clock_hold (project) | at least 3 | 3.90 / 3.26 / 3.79 | extracted, clock |
+| clock_hold (project) | at least 3 | 3.93 / 3.25 / 3.81 | extracted, clock |
 | clock_gap (project) | at least 3 ns | 4.99 / 6.52 / 4.33 ns | extracted, clock |
 | comparator_offset (project) | at most 3 mV | 1.99 / 1.59 / 2.64 mV | schematic, comparator |
-| dac_scale (project) | at most 1 % | 0.27 / 0.99 / 1.44 %, not met | extracted, dac_scale |
-| dac_linearity (project) | at most 0.5 steps | 0.023 / 0.046 / 0.34 steps | extracted, dac_scale |
+| dac_scale (project) | at most 1 % | 0.48 / 0.70 / 0.69 % | extracted, dac_scale |
+| dac_linearity (project) | at most 0.5 steps | 0.22 / 0.21 / 0.25 steps | extracted, dac_scale |
 | dac_map (project) | at most 0 plates | 0 / 0 / 0 | extracted, dac_map |
-| d_offset (stretch) | at most 3.2 mV | 0.99 / 1.06 / 1.45 mV | extracted, doffset |
-| power_16k, power_2k | at most 10 uW, 3 uW | 2.03 uW, 1.12 uW at tt | extracted with the flow's logic netlist, power |
+| d_offset (stretch) | at most 3.2 mV | 1.28 / 1.05 / 2.81 mV | extracted, doffset |
+| power_16k, power_2k | at most 10 uW, 3 uW | 5.25 uW, 1.94 uW at tt | extracted with the flow's logic netlist, power |
 | lms_bench, lms_reset | at most 0 | 0 failures, 0 unknown outputs | RTL in Icarus |
 | lms_route, lms_slack_slow, lms_slack_fast | 0 violations, slack at least 0 | 0, 0.561 ns, 0.232 ns | routed logic, lms_flow |
 
 The datasheet gives the power by part, the model's parameters at each
-corner, its delay sweeps and the plots. The plots in `doc/` were drawn by
-`make plots` with PLOT_RUN set to the signoff folder of that CI run, and the
-layout picture by `make layout-plot`.
+corner, its delay sweeps, the ITD error at 29 us and against amplitude,
+and the plots. The plots in `doc/` were drawn by `make plots` with PLOT_RUN
+set to the signoff folder of that CI run, the amplitude plot by
+`make itd-amplitude` with RUN set to it, and the layout picture by
+`make layout-plot`.
 
 ## Tools
 
@@ -94,6 +96,8 @@ make channel         # the whole channel at tt on transistors and the model: cod
 make channel-sweep   # the channel at ss_cold and ff_hot for the inputs of tests/cases/channel_sweep.txt
 make check           # build, Tcl tests, the layout, then signoff run on both configurations
 make plots           # the datasheet's plots from the logs of a finished signoff run (PLOT_RUN)
+make accuracy        # the channel at ss_cold and ff_hot for tests/cases/accuracy.txt, against the model's balance point
+make itd-amplitude   # the model's ITD error against microphone amplitude from a finished signoff run (RUN)
 ```
 
 `make channel-sweep` runs each case with its own signoff output folder under
