@@ -1,6 +1,6 @@
 # ------------------------------------------------------------------------------
 # dac_scale.tcl
-# Balanced delay of each DAC code from the common-mode steps
+# Balanced delay of each DAC code from the common-mode ramps
 # ------------------------------------------------------------------------------
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root scripts meas.tcl]

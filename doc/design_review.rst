@@ -53,11 +53,11 @@ The table lists each finding with its failing case, severity and fix.
        corner and prints e and both decisions per clock and the smallest
        settled e; a run at reltol 2e-5 outside CI gave the same 192
        decisions, with e within 5.2 uV. The bench feeds the model the
-       transistors' code and prints channel_agree (100 / 100 / 98.4 %) and
+       transistors' code and prints channel_agree (96.9 / 100 / 95.8 %) and
        channel_code (0 / 0 / 0 steps), with the model's parameters from a
        block run at the same corner, and the recorded case of 0.1 mV more
-       in the model's e (97.4 / 97.4 / 95.8 %), in the clean-clone CI run
-       of commit e5e12d3.
+       in the model's e (96.9 / 96.4 / 100 %), in the clean-clone CI run
+       of commit ea9ed93.
    * - DR4
      - The common-mode bench would judge 2 kHz mode at its Nyquist frequency,
        with a reading set by the tone's start phase.
@@ -74,10 +74,10 @@ The table lists each finding with its failing case, severity and fix.
      - Now: the lms_bench bench in Icarus, which checks the DAC outputs at
        every code from -2048 to 2047, and at 7, 8, -8, -9, 2047 and -2048
        against values worked by hand. The model_itd bench sweeps the true
-       delay across DAC level 6 in eighths: seven of nine points read
-       within half a step, and 6 6/8 and 6 7/8 read 0.71 and 0.59 steps
-       off, because the 16 kHz scale lies about 4 % beyond the true delay
-       (M8). That miss stands in the pending list.
+       delay across DAC level 6 in eighths: all nine points read within
+       0.40 steps (model_itd, tt, clean-clone CI run of commit ea9ed93).
+       Before the scale was mended (M8), 6 6/8 and 6 7/8 read 0.71 and
+       0.59 steps off.
    * - DR6
      - A comparator offset makes a dead band of 0.16 us per mV.
      - moderate
@@ -87,8 +87,8 @@ The table lists each finding with its failing case, severity and fix.
        the project row comparator_offset, at most 3 mV. The pair is 39 um2 a
        side, since 16 um2 gave 1.38 mV sigma for the pair's difference.
        The model carries each comparator's trip point from a staircase on
-       the loaded path, and model_itd reads 0.42 us rms on broadband noise
-       at 35 dB SNR (stretch row, tt).
+       the loaded path, and model_itd reads 0.34 us rms on broadband noise
+       at 35 dB SNR (stretch row, tt, CI run of commit ea9ed93).
    * - DR7
      - The plan's noise total was mis-added.
      - moderate
@@ -119,8 +119,8 @@ is entered in the project's own terms.
      - Drive each bit and full code in both polarities and both modes on
        transistors and hold each step to k x 0.2277 us.
      - Now: the dac_scale bench drives each bit and the full code in both
-       polarities and modes on the extracted core (row dac_scale, pending
-       with its figures), prints the C1d segment ratio at 2 kHz, and holds
+       polarities and modes on the extracted core (row dac_scale, met at
+       0.48 / 0.70 / 0.69 % in the CI run of commit ea9ed93), prints the C1d segment ratio at 2 kHz, and holds
        each bit to its binary share of the full code (row dac_linearity).
        The fault with bits 2 and 3 exchanged reads 4.00 steps there, and
        sign-off catches it with the short routing bench dac_map (eight
