@@ -296,8 +296,9 @@ t, derivative (mV)     -1.39       +0.24       -2.12
 The scale that these parameters give, Gd s / Gx, lies within 0.2 % of the
 tt value at every corner, since a larger Gd at ss_cold goes with a smaller
 step. The error comparator's trip point and e0 together are the error
-path's systematic offset, which the model carries into the ITD error
-against amplitude below.
+path's systematic offset. The model carries the trip points that its
+staircase reads at code zero with the bench's own phases (10 ns edges
+through 100 ohm) into the ITD error against amplitude below.
 
 model_xi10 compares the model with the transistors on the xi10 output in a
 second run of the same path with a tone at 0.7 of the first, 80 mV, at
@@ -355,6 +356,13 @@ tt         -0.007 / -0.185     +0.074 / +0.047     0.000 / +0.664      -0.007 / 
 ss_cold    -0.007 / -0.005     +0.072 / -0.104     -0.008 / -0.122     -0.007 / -0.690     -0.213
 ff_hot     -0.007 / -0.185     +0.072 / -0.104     +0.004 / +1.794     -0.220 / -1.385     -0.441
 =========  ==================  ==================  ==================  ==================  ==============
+
+At ff_hot the whole channel's error offset is about 0.36 mV (failure note
+"Error decisions against e at ff_hot"), larger than the model's trip point
+of -0.235 mV (the parameter table of this section), so the ff_hot entries
+below 100 mV understate the transistors' error: the channel sweep's 33 mV
+tone already reads 0.185 us there (runs document, section 5, commit
+9a60030).
 
 With the measured offsets the full-scale tone reads within half a DAC
 level and one code (0.128 us) at every corner and tone, except the 2 kHz

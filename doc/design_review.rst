@@ -391,8 +391,9 @@ and ff_hot. The table lists the eight findings.
      - Separate the ff_hot offset, then trace the channel's scale with
        clock_phases and judge an accuracy run against the model.
      - Now: the ff_hot offset is the strobe's kickback into the xi10
-       outputs (failure note "Error decisions against e at ff_hot"), which
-       the model carries as the error comparator's trip point. The scale
+       outputs (failure note "Error decisions against e at ff_hot"), of
+       which the model carries the part its code-zero staircase reads as
+       the error comparator's trip point. The scale
        came from both stages' lag behind a moving input, which steps in
        dac_scale hid (failure note "Channel balanced 3 % to 4 % beyond the
        true delay"). A derivative amplifier eight units wide and a C1d 3.1 %

@@ -37,12 +37,15 @@ Fix
    the xi10 outputs from the latch during regeneration would cut the kick
    itself.
 
-   The model carries it. Its parameter run ends with a staircase of e at
-   code zero on the xi10 outputs with the comparator in place, and the trip
-   point read against e 20 ns ahead of the strobe is -0.13 mV at tt and
-   -0.26 mV at ff_hot. With it the model's decisions agree with the
-   transistors' in 192 of 192 clocks at tt and 189 of 192 at ff_hot
-   (channel_agree).
+   The model carries the part that its code-zero staircase reads. Its
+   parameter run ends with a staircase of e at code zero on the xi10
+   outputs with the comparator in place and the bench's own phases, and
+   the trip point read against e 20 ns ahead of the strobe is -0.235 mV at
+   ff_hot (datasheet, section 6, CI run of commit ea9ed93), short of the
+   whole channel's 0.36 mV. At the specification's 100 mV case the model's
+   decisions agree with the transistors' in 95.8 % of clocks at ff_hot
+   (channel_agree, same run); below it the model understates the error
+   (datasheet, section 6).
 
 Run
    Channel at ff_hot, 192 clocks, at commit 9a60030 (wire loads on the
